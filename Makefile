@@ -1,0 +1,42 @@
+# marfold build, sign-off and tests
+
+SHELL := /bin/bash
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+APT_PACKAGES := python3-numpy python3-scipy python3-pytest python3-matplotlib python3-venv
+
+.PHONY: all setup netlist signoff test pending clean
+
+all: netlist
+
+# Debian's numpy, scipy, pytest and matplotlib, seen through a venv so that
+# python3 is the same interpreter with any HOME
+setup: $(VENV)/.done
+
+$(VENV)/.done:
+	@missing=$$(for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
+	if [ -n "$$missing" ]; then apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi
+	/usr/bin/python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python3 -c "import numpy, scipy, pytest, matplotlib"
+	touch $@
+
+# every cell and the top elaborated by ngspice with the kit's models
+netlist: setup
+	bash scripts/elaborate.sh
+
+signoff: netlist
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit $$?; \
+	done
+
+test: setup
+	$(VENV)/bin/python3 -m pytest
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+* limit: load swept up through the current limit at VIN 3.0, 4.0, 5.5 V and the corner supply
+.include ../cells/ldo_core.spice
+.include ../cells/marfold.spice
+.include pins.inc
+
+.param supply_level={vdd}
+vsupply supply 0 {supply_level}
+rsupply supply vin 0.05
+venable enable_drive 0 pwl(0 0 20u 0 21u 3.0)
+renable enable_drive en 10k
+
+xdut vin 0 vout vref ibias en marfold
+cout vout out_esr 1u
+resr out_esr 0 0.1
+
+* 40 mA once started, then up at 100 mA/ms; below 0.5 V the load eases off
+vammeter vout load 0
+bload load 0 i = (40m*min(1, time/2.2m) + 100*max(time - 2.5m, 0)) * min(1, max(v(load), 0)/0.5)
+
+.control
+let onsets = vector(4)
+let run = 0
+foreach value 0 3.0 4.0 5.5
+  if $value gt 0
+    alterparam supply_level = $value
+    reset
+  end
+  tran 1u 3.8m
+  meas tran regulated avg v(vout) from=2.4m to=2.5m
+  let threshold = 0.95*regulated
+  meas tran sags when v(vout)=$&threshold fall=1 td=2.5m
+  meas tran onset find i(vammeter) at=sags
+  let onsets[run] = onset*1000
+  unlet regulated
+  unlet sags
+  unlet onset
+  let run = run + 1
+end
+let onset_min_ma = vecmin(onsets)
+let onset_max_ma = vecmax(onsets)
+print onset_min_ma onset_max_ma
+.endc
+.end

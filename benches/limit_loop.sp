@@ -1,0 +1,79 @@
+* limit_loop: current-limit loop gain by Tian's probe at the limiter output, at the onset and shorted, both ESR ends
+.include ../cells/ldo_core.spice
+.include ../cells/marfold.spice
+.include pins.inc
+
+.param esr=0.02 load=36
+vsupply supply 0 {vdd}
+rsupply supply vin 0.05
+venable enable_drive 0 3.0
+renable enable_drive en 10k
+
+* probe: the limiter output LIMIT returns, GATE (pass and sense gates) goes
+* forward. A probe at the sense gates alone leaves the path through VOUT and the
+* sense cascodes closed.
+xdut vin 0 vout vref ibias en fb fb gate limit marfold_split
+vprobe gate limit dc 0 ac 1
+iprobe 0 limit dc 0 ac 0
+
+cout vout out_esr 1u
+resr out_esr 0 {esr}
+rload vout 0 {load}
+
+.control
+set filetype=binary
+foreach resistance 0.02 0.5
+  * onset: bisect the load resistance until VOUT sits 5% below 1.8 V
+  let low = 5
+  let high = 40
+  let step = 0
+  while step lt 14
+    let middle = (low + high)/2
+    alterparam esr = $resistance
+    alterparam load = $&middle
+    reset
+    op
+    if v(vout) lt 1.71
+      let low = middle
+    else
+      let high = middle
+    end
+    let step = step + 1
+  end
+
+  * An onset that the bisection did not reach writes no probe files, so the post fails.
+  if abs(v(vout) - 1.71) gt 0.02
+    echo onset not reached: VOUT $&v(vout) V with $&middle Ohm
+  else
+    ac dec 20 1 1g
+    let probe_return = v(limit)
+    let probe_forward = v(gate)
+    let probe_current = i(vprobe)
+    write tian_onset_{$resistance}_v.raw probe_return probe_forward probe_current
+    alter @vprobe[acmag] = 0
+    alter @iprobe[acmag] = 1
+    ac dec 20 1 1g
+    let probe_return = v(limit)
+    let probe_forward = v(gate)
+    let probe_current = i(vprobe)
+    write tian_onset_{$resistance}_i.raw probe_return probe_forward probe_current
+  end
+
+  * hard short
+  alterparam load = 0.01
+  reset
+  ac dec 20 1 1g
+  let probe_return = v(limit)
+  let probe_forward = v(gate)
+  let probe_current = i(vprobe)
+  write tian_short_{$resistance}_v.raw probe_return probe_forward probe_current
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 20 1 1g
+  let probe_return = v(limit)
+  let probe_forward = v(gate)
+  let probe_current = i(vprobe)
+  write tian_short_{$resistance}_i.raw probe_return probe_forward probe_current
+end
+.endc
+.end

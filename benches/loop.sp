@@ -1,0 +1,44 @@
+* loop: regulation loop gain by Tian's probe at FB, loads 0.1 to 50 mA, ESR 20 mOhm and 0.5 Ohm
+.include ../cells/ldo_core.spice
+.include ../cells/marfold.spice
+.include pins.inc
+
+.param esr=0.02 load=36
+vsupply supply 0 {vdd}
+rsupply supply vin 0.05
+venable enable_drive 0 3.0
+renable enable_drive en 10k
+
+* probe: divider output FBD returns, the error amplifier's FB goes forward
+xdut vin 0 vout vref ibias en fbd fb gate gate marfold_split
+vprobe fb fbd dc 0 ac 1
+iprobe 0 fbd dc 0 ac 0
+
+cout vout out_esr 1u
+resr out_esr 0 {esr}
+rload vout 0 {load}
+
+.control
+set filetype=binary
+foreach resistance 0.02 0.5
+  foreach current 100u 1m 10m 50m
+    let ohms = 1.8/$current
+    alterparam esr = $resistance
+    alterparam load = $&ohms
+    reset
+    ac dec 20 1 1g
+    let probe_return = v(fbd)
+    let probe_forward = v(fb)
+    let probe_current = i(vprobe)
+    write tian_{$current}_{$resistance}_v.raw probe_return probe_forward probe_current
+    alter @vprobe[acmag] = 0
+    alter @iprobe[acmag] = 1
+    ac dec 20 1 1g
+    let probe_return = v(fbd)
+    let probe_forward = v(fb)
+    let probe_current = i(vprobe)
+    write tian_{$current}_{$resistance}_i.raw probe_return probe_forward probe_current
+  end
+end
+.endc
+.end

@@ -1,0 +1,66 @@
+* limiter: two-mirror foldback current limit
+.subckt limiter VIN GND VOUT S1 S2 VTH GATE IB
+
+* bias
+* long diode for the 1 uA bias
+xbias IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 uA into the PMOS reference
+xturnaround PBIAS IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* four units of 0.25 uA
+xpref PBIAS PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+* 1 uA tails
+xtail1 TAIL1 PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xtail2 TAIL2 PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+* half a tail, so each comparator balances exactly at its threshold
+xpullup1 CAPG PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xpullup2 FOLDG PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+* one unit, 0.25 uA into the level tap, sets I_sc
+xoffset TAP PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sense resistors
+* R_S 3.26 kOhm, I_cap = 500 x 0.6 V / R_S = 92 mA
+xrsense S1 GND GND sky130_fd_pr__res_high_po_1p41 l=12.95
+* R_F 6.25 kOhm, same width as R_S so the fold tracks the cap
+xrfold S2 GND GND sky130_fd_pr__res_high_po_1p41 l=25.9
+
+* fold level
+* 529 kOhm over 1.18 MOhm, slope 0.69, about 1 uA from VOUT
+xrtop VOUT LEVEL GND sky130_fd_pr__res_high_po_0p35 l=530.7
+xrbottom LEVEL TAP GND sky130_fd_pr__res_high_po_0p35 l=651.3
+* 529 kOhm, 41 mV of offset at LEVEL
+xrtap TAP GND GND sky130_fd_pr__res_high_po_0p35 l=530.7
+* The offset is set for 9 mA at a short with VIN 5.5 V, not from the resistors alone. The sense
+* drains cannot follow VOUT below about 1 V, so at a short the pass sees 1 V more VSD than the sense
+* devices. Impact ionization and DIBL then raise its current against theirs about 3 times at VIN 5.5 V
+* and 1.4 times at 3.0 V, where I_sc is 4.5 mA.
+
+* cap comparator
+* pair wells tied to the tails
+* W 8 L 2 pairs and mirrors for matching
+xcapsense IDLE1 S1 TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcapref LIMIT1 VTH TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xidle1 IDLE1 IDLE1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlimit1 LIMIT1 LIMIT1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpulldown1 CAPG LIMIT1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* fold comparator
+* same sizes as the cap comparator
+xfoldsense IDLE2 S2 TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfoldref LIMIT2 LEVEL TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xidle2 IDLE2 IDLE2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlimit2 LIMIT2 LIMIT2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpulldown2 FOLDG LIMIT2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* outputs
+* Each comparator integrates on its own node and drives its own output device. On one shared node
+* the two soft comparators add near the corner of the fold line and pull the onset down by 6%.
+* 2.45 pF, dominant pole of the cap loop
+xcompcap VIN CAPG sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* ten pass units source 0.6 mA at VSG 1.5 V and leak under 1 nA at 125 C
+xoutcap GATE CAPG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+* 2.45 pF, dominant pole of the fold loop
+xcompfold VIN FOLDG sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* same as the cap output
+xoutfold GATE FOLDG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+
+.ends limiter

@@ -1,0 +1,64 @@
+* marfold reference taps and soft-start
+.subckt refdiv VIN GND VREF OFF FB SS VTH VTRIP VREL IB_SS
+
+* tap string
+* 1.6 MOhm keeps the VREF load at 0.75 uA (0.88 uA at low res)
+xrs4 VREF VTH GND sky130_fd_pr__res_high_po_0p35 l=800
+* VTH 0.600 V for the limiter
+xrs3 VTH VREL GND sky130_fd_pr__res_high_po_0p35 l=181
+* VREL 0.464 V, release near 135 C
+xrs2 VREL VTRIP GND sky130_fd_pr__res_high_po_0p35 l=61
+* VTRIP 0.418 V, trip near 158 C
+xrs1 VTRIP GND GND sky130_fd_pr__res_high_po_0p35 l=558
+
+* bias from IB_SS
+* Every ratio below is a count of identical units, so the ramp rate holds over corners.
+* four 0.25 uA units
+xnd IB_SS IB_SS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+* 0.5 uA comparator tail
+xnt tail IB_SS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+* 0.25 uA into the charge mirror
+xnc pchg IB_SS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcd pchg pchg VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=13
+
+* ramp source and capacitor
+* one unit of thirteen, about 19 nA
+xpch chg pchg VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Stops the charge once SS is tied to VREF, so no current crosses the tie.
+xpcs SS close chg VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 32 pF with 19 nA reaches VREF in 1.7 ms at tt and 1.45 ms at the fast corners
+xcss SS GND sky130_fd_pr__cap_mim_m3_1 w=126 l=126
+
+* end-of-ramp comparator
+* The SS device is three times wider, so the tie closes 33 to 55 mV below VREF
+* and the comparator stays decided once SS sits exactly on VREF.
+xms ds SS tail GND sky130_fd_pr__nfet_05v0_nvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmr dr VREF tail GND sky130_fd_pr__nfet_05v0_nvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xls ds ds VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlr dr ds VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpi1 doneb dr VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni1 doneb dr GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Holds dr low while OFF. The comparator has no tail current while disabled,
+* and a floating dr would leave the inverter drawing crowbar current.
+xdrl dr OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* close = nor(doneb, OFF)
+xpn1 nor1 OFF VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpn2 close doneb nor1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnn1 close OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnn2 close doneb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tie to VREF
+* Kept weak (L 8) so that the FB clamp can pull SS off VREF and open it.
+xtie SS close VREF GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* discharge while OFF
+xdis SS OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* clamp above FB
+* Body on SS. With the body on VIN the body effect lifts the clamp level above VREF
+* at VIN 5 V, and the clamp never acts.
+* wide and short for the lowest VSG at the ramp current
+xclp GND FB SS SS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+.ends refdiv

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it, working concrete cases by hand from the kit's model cards. A second reading
+of the plan and the specification added cases 10 to 12. Each case below held
+for the plan as written. The table gives the failing case, its severity, the
+fix taken into the design and the testbench or run that covers it. Rows are
+named as in ``signoff/marfold.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ff_cold, VIN 5.5 V, OTA saturated at the onset or with VOUT at 0 V: a
+       CS stage sized for dropout sinks 5 to 11 mA, over a thousand times
+       what the limiter can source, so the onset and the short-circuit
+       current run far past their limits.
+     - serious
+     - The driver branch has a ceiling of about 0.6 mA, a mirror of the bias.
+       The limiter sources up to that ceiling with a loop gain of at least 5
+       at the onset and about 30 at a short, and has a dominant pole of its
+       own.
+     - ``foldback`` (prints the driver branch current at VOUT 0 V, VIN
+       5.5 V), rows ``short_circuit``, ``limit_onset_high`` and
+       ``limit_loop_stability`` at every corner.
+   * - 2
+     - tt, VIN 5.5 V, 0.1 mA: a flat-gain symmetric OTA with its output far
+       from its mirror's balance gives about 51 mV of systematic error at
+       VOUT, and 19 to 31 mV of line error.
+     - serious
+     - Cascoded OTA output, CS stage sized to the density of the OTA's NMOS
+       mirror, DC gain of at least 60 dB, and separate budget entries for
+       systematic offset (10 mV) and line error (8 mV).
+     - ``regulation`` (VIN 5.5 V at 0.1 mA and 3.0 V at 50 mA among its 16
+       points), rows ``vout_low``, ``vout_high`` and their mismatch rows,
+       stretch row ``psr_1k``.
+   * - 3
+     - tt, 50 mA, ESR 0.5 Ohm: above the ESR zero the loop gain flattens
+       near 4.5, so crossover lands on the gate pole and the OTA pole, with
+       36 degrees of margin or less.
+     - serious
+     - Shape the OTA's gain and keep the gate pole well above crossover. See
+       case 12 for the corrected version of this fix.
+     - ``loop`` (four loads by both ESR ends), row ``phase_margin`` at every
+       corner, row ``undershoot``.
+   * - 4
+     - ss_cold, a 1 ms VIN ramp with EN tied to VIN, no load: the soft-start
+       is done by VIN 1.55 V, the OTA has no headroom below about 2.2 V, and
+       VOUT follows VIN to 2.0 to 2.2 V.
+     - serious
+     - A UVLO holds the off signal until VIN is above the OTA's floor at
+       every corner, and releases below 2.36 V so that the dropout row still
+       measures the pass device.
+     - ``startup`` (1 ms ramp, EN at VIN), rows ``startup_overshoot`` and
+       ``dropout`` at every corner; a 10 ms ramp at ss_cold run once outside
+       CI.
+   * - 5
+     - tt, EN step into 36 Ohm: a 30 us RC soft-start asks 60 mA of the
+       output capacitor, the fold line gives 8 mA at 0 V, and VOUT climbs
+       the fold line and overshoots.
+     - moderate
+     - A linear ramp of at least 1.2 ms, discharged by the off signal and
+       clamped near FB while VOUT is held low.
+     - ``startup``, ``short`` and ``function``; rows
+       ``startup_overshoot``, ``restart`` and ``function``.
+   * - 6
+     - pnp_05v5 W 3.4 um at 1 uA: a 0.39 V tap trips at 157 to 173 C over
+       the corners, at or past the 165 C limit before any comparator
+       offset.
+     - moderate
+     - Name the sensor and its current, and move the taps (see case 10 for
+       the final values).
+     - ``thermal``, stretch rows ``thermal_trip`` and
+       ``thermal_hysteresis``.
+   * - 7
+     - A thermal trip that acts through the EN path removes the sensor's
+       own bias, so the part latches off or relaxes at the bias start-up
+       rate.
+     - moderate
+     - One off signal turns the driver's ceiling off, pulls GATE to VIN and
+       discharges the soft-start. The sensor and comparator are biased from
+       EN alone.
+     - ``thermal`` (the down sweep must release before a hysteresis is
+       printed).
+   * - 8
+     - Two 0 V probe sources inside the product netlist would stand between
+       its analog blocks in every run.
+     - moderate
+     - ``marfold_split`` keeps FBD apart from FB and GATE apart from SGATE,
+       and ``marfold`` joins each pair by node name.
+     - ``loop`` and ``limit_loop`` instantiate ``marfold_split``; every other
+       testbench uses ``marfold``.
+   * - 9
+     - The OTA draws its tail times (1 + B), and the onset spread left out
+       tc2 and the end resistance of res_high_po.
+     - moderate
+     - Quiescent budget of 90 uA with the driver near zero at no load, and an
+       onset spread of about 76 to 111 mA.
+     - Rows ``quiescent_current``, ``limit_onset_low`` and
+       ``limit_onset_high`` at ss_hot and ff_cold.
+   * - 10
+     - 125 C ambient, an overload heats the die to 150 C and trips the
+       comparator. With release at a 0.47 V tap (about 120 C) the die never
+       cools far enough, so the output stays off for good. An EN rise at
+       125 C can also power up tripped.
+     - serious
+     - TRIP_FIX
+     - ``thermal`` at every corner (release above 125 C), and a restart from
+       the tripped state at 125 C.
+   * - 11
+     - The specification asks for VOUT accuracy, phase margin, undershoot and
+       onset on the extracted core, while the plan runs those testbenches on
+       the schematic only. Layout capacitance at the OTA output or GATE could
+       cost phase margin with LVS still clean.
+     - serious
+     - The core's analog configuration will run ``regulation``, ``loop``,
+       ``load_step`` and ``limit`` with the extracted core inside the whole
+       regulator, at every corner and with the mismatch runs.
+     - Not built yet: listed in ``signoff/pending`` with the drawn core.
+   * - 12
+     - 50 mA, ff_cold, 20 mOhm: keeping beta A gm_pass 0.5 Ohm below 1 above
+       1 MHz while A stays at least 60 at 200 kHz costs 55 to 72 degrees in
+       one lag network, leaving 22 to 38 degrees. The 1 MHz bound also came
+       from a wrong zero (gm_pass/(2 pi C_gd) is about 27 GHz, not 27 MHz).
+     - serious
+     - LOOP_FIX
+     - ``loop`` at both ESR ends, row ``phase_margin``.

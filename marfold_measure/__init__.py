@@ -1,0 +1,1 @@
+"""Measurement code for the marfold testbenches: waveform reading, loop gain and device stress."""
