@@ -14,9 +14,13 @@ vammeter pin vout 0
 cout vout out_esr 1u
 resr out_esr 0 0.1
 
-* forcing source: 0 V while the bias settles, then up to 1.746 V at 1.746 V/ms
-vforce force 0 pwl(0 0 1m 0 2m 1.746)
+* forcing source: 0 V while the bias settles, then up to 1.746 V in 4 ms.
+* FB must rise slower than the soft-start ramp (0.57 V/ms at its slowest),
+* or the reference falls behind FB and the driver lets go.
+vforce force 0 pwl(0 0 1m 0 5m 1.746)
 rforce force vout 0.1
+
+.save all @m.xdut.xsplit.xcore.xdriver.xcs.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 .control
 let margins = vector(3)
@@ -26,15 +30,18 @@ foreach value 0 3.0 5.5
     alterparam supply_level = $value
     reset
   end
-  tran 1u 2m
+  tran 1u 5m
   let fold_line = i(vammeter)*1000
   let over_load_line = fold_line - v(vout)/36*1000
-  meas tran least min over_load_line from=0.9m to=2m
+  meas tran least min over_load_line from=0.9m to=5m
   let margins[run] = least
   if $value eq 5.5
     meas tran shorted avg fold_line from=0.8m to=0.9m
     let isc_ma = shorted
     print isc_ma
+    * driver branch current with VOUT at 0 V, which no row judges
+    let branch = @m.xdut.xsplit.xcore.xdriver.xcs.msky130_fd_pr__nfet_g5v0d10v5[id]*1000
+    meas tran driver_branch_ma avg branch from=0.8m to=0.9m
   end
   unlet least
   let run = run + 1

@@ -21,6 +21,9 @@ resr out_esr 0 {esr}
 rload vout 0 {load}
 
 .control
+* Newton alone does not find the operating point at light load and the cold
+* corner, so the fallback is a 6 ms start-up, long enough for the soft-start.
+optran 1 1 1 10u 6m 0
 set filetype=binary
 foreach resistance 0.02 0.5
   * onset: bisect the load resistance until VOUT sits 5% below 1.8 V
@@ -45,14 +48,14 @@ foreach resistance 0.02 0.5
   if abs(v(vout) - 1.71) gt 0.02
     echo onset not reached: VOUT $&v(vout) V with $&middle Ohm
   else
-    ac dec 20 1 1g
+    ac dec 20 1m 1g
     let probe_return = v(limit)
     let probe_forward = v(gate)
     let probe_current = i(vprobe)
     write tian_onset_{$resistance}_v.raw probe_return probe_forward probe_current
     alter @vprobe[acmag] = 0
     alter @iprobe[acmag] = 1
-    ac dec 20 1 1g
+    ac dec 20 1m 1g
     let probe_return = v(limit)
     let probe_forward = v(gate)
     let probe_current = i(vprobe)
@@ -62,14 +65,14 @@ foreach resistance 0.02 0.5
   * hard short
   alterparam load = 0.01
   reset
-  ac dec 20 1 1g
+  ac dec 20 1m 1g
   let probe_return = v(limit)
   let probe_forward = v(gate)
   let probe_current = i(vprobe)
   write tian_short_{$resistance}_v.raw probe_return probe_forward probe_current
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
-  ac dec 20 1 1g
+  ac dec 20 1m 1g
   let probe_return = v(limit)
   let probe_forward = v(gate)
   let probe_current = i(vprobe)

@@ -19,6 +19,9 @@ resr out_esr 0 {esr}
 rload vout 0 {load}
 
 .control
+* Newton alone does not find the operating point at light load and the cold
+* corner, so the fallback is a 6 ms start-up, long enough for the soft-start.
+optran 1 1 1 10u 6m 0
 set filetype=binary
 foreach resistance 0.02 0.5
   foreach current 100u 1m 10m 50m
@@ -26,14 +29,14 @@ foreach resistance 0.02 0.5
     alterparam esr = $resistance
     alterparam load = $&ohms
     reset
-    ac dec 20 1 1g
+    ac dec 20 1m 1g
     let probe_return = v(fbd)
     let probe_forward = v(fb)
     let probe_current = i(vprobe)
     write tian_{$current}_{$resistance}_v.raw probe_return probe_forward probe_current
     alter @vprobe[acmag] = 0
     alter @iprobe[acmag] = 1
-    ac dec 20 1 1g
+    ac dec 20 1m 1g
     let probe_return = v(fbd)
     let probe_forward = v(fb)
     let probe_current = i(vprobe)

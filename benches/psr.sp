@@ -15,6 +15,9 @@ resr out_esr 0 0.1
 bload vout 0 i = 10m * min(1, max(v(vout), 0)/0.5)
 
 .control
+* Newton alone does not find the operating point at light load and the cold
+* corner, so the fallback is a 6 ms start-up, long enough for the soft-start.
+optran 1 1 1 10u 6m 0
 ac dec 20 10 10meg
 let rejection = -db(v(vout)/v(vin))
 meas ac psr_db find rejection at=1k

@@ -24,13 +24,20 @@ xpcd pchg pchg VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.2
 * ramp source and capacitor
 * one unit of thirteen, about 19 nA
 xpch chg pchg VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Stops the charge once SS is tied to VREF, so no current crosses the tie.
+* The ramp current is steered, never cut off. It goes into SS through a transmission gate
+* while ramping or OFF, and to ground through xdump once SS is tied to VREF, so no current
+* crosses the tie. A cut-off chg floats, and the gate edges of xpch kick it below ground.
+* With chg on SS, xpcs no longer cascodes xpch, and the ramp rate falls about 2% over the ramp.
 xpcs SS close chg VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 32 pF with 19 nA reaches VREF in 1.7 ms at tt and 1.45 ms at the fast corners
+* small, it passes only the ramp current
+xncs SS doneb chg GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* A PMOS, so chg rests a VSG above ground and an edge cannot push it below
+xdump GND doneb chg VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 32 pF with 19 nA reaches VREF in 1.65 ms at tt and 1.4 ms at the fast corners
 xcss SS GND sky130_fd_pr__cap_mim_m3_1 w=126 l=126
 
 * end-of-ramp comparator
-* The SS device is three times wider, so the tie closes 33 to 55 mV below VREF
+* The SS device is three times wider, so the tie closes 32 to 58 mV below VREF
 * and the comparator stays decided once SS sits exactly on VREF.
 xms ds SS tail GND sky130_fd_pr__nfet_05v0_nvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmr dr VREF tail GND sky130_fd_pr__nfet_05v0_nvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -40,13 +47,16 @@ xpi1 doneb dr VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 
 xni1 doneb dr GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Holds dr low while OFF. The comparator has no tail current while disabled,
 * and a floating dr would leave the inverter drawing crowbar current.
-xdrl dr OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Its gate is filtered (about 40 ns). The bare OFF edge left dr 0.1 V below ground.
+xroff OFF offslow GND sky130_fd_pr__res_high_po_0p35 l=200
+xcoff offslow GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xdrl dr offslow GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* close = nor(doneb, OFF)
-xpn1 nor1 OFF VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpn2 close doneb nor1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnn1 close OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnn2 close doneb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* close = not doneb
+* OFF reaches close through xdrl, which holds dr low while OFF. A NOR with OFF
+* left its inner node floating, and OFF edges kicked that node above VIN.
+xpn close doneb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnn close doneb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tie to VREF
 * Kept weak (L 8) so that the FB clamp can pull SS off VREF and open it.

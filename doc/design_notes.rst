@@ -1,0 +1,128 @@
+Design notes
+============
+
+Each entry is a failure met while designing marfold, with what caused it and
+what was changed. Figures are from schematic runs of the block testbenches
+unless the entry says otherwise.
+
+Error amplifier and driver
+--------------------------
+
+Light-load phase margin of 36.5 degrees (ff_cold, 0.1 mA)
+   The gate pole sat near 45 kHz instead of the 400 kHz that K = 200
+   predicts. The gate diode runs at a VDS of 0.45 to 0.8 V against the pass
+   device's 3.7 V, and the kit's DIBL makes the real pass-to-diode ratio about
+   2200 at 0.1 mA (444 at 50 mA). We degenerated the input pair (15 kOhm) and
+   placed the lag network (540 kOhm, 100 pF) so that the mid-band gain is
+   about 42 with its zero near 3 kHz.
+
+Phase margin of 7 degrees (ff_cold, 50 mA, 0.5 Ohm)
+   After raising only the lag resistor, the flat loop gain above the ESR zero
+   crossed unity near 39 MHz. We lowered the OTA's gm and let the larger
+   output-node capacitance roll the gain off near 1 MHz.
+
+VOUT 1.783 V (ss_hot, VIN 3.0 V, 50 mA)
+   The first common-source stage (W 8, L 2) needed 2.35 V on its gate because
+   the 5 V NMOS is weak when hot, so the OTA ran out of range. The stage is now
+   W 48, L 2.
+
+VOUT 1.863 V (ff_hot, VIN 5.5 V, 0.1 mA)
+   The OTA output fell to 0.37 V and the narrow NMOS output cascode went into
+   triode. The NMOS mirror and cascode are now W 80 with a 0.29 V cascode
+   drop.
+
+OTA gain of 35 to 48 dB at ss_hot
+   The kit's L 2 um bin of pfet_g5v0d10v5 gives a substrate current of about
+   2% at VSD 1.7 V, which the L 1 um and L 4 um bins do not. The PMOS cascodes
+   are L 1 um.
+
+Dropout of 607 mV at ss_hot
+   A larger PMOS cascode drop (0.58 V) lowered the top of the OTA's output
+   range. The drop went back to 0.48 V, together with the wider
+   common-source stage.
+
+Limiter and sense mirrors
+-------------------------
+
+Cascode gate below ground
+   With the follower and cascode wells on VIN, their VSG at VOUT 1.8 V is about
+   1.9 V and the cascode gate would have to sit below ground. Each of them now
+   has its own well, tied to its source.
+
+Onset 6% low with one shared limit node
+   Both comparators pulled down one node, and near the corner of the fold line
+   the two soft transitions added. Each comparator now integrates on its own
+   node and drives its own output device.
+
+Short-circuit current of 28.5 mA (tt, VIN 5.5 V)
+   At a short the sense drains sit about 1 V above VOUT, so the pass device
+   sees 1 V more VSD than the sense devices. In the kit model its
+   impact-ionisation current at VSD 5.5 V is several times its channel current
+   at a few milliamps. The fold offset went from 0.1 V to 41 mV, which gives
+   9 to 10 mA at VIN 5.5 V and 4.5 mA at VIN 3.0 V.
+
+Fold line below the cap at 1.746 V
+   The lower offset dropped the fold line under the cap near the top of the
+   range (89.7 mA against 91.6 mA). The slope of the fold level went from 0.625
+   to 0.69 of VOUT.
+
+Bias, reference taps, soft-start and thermal shutdown
+------------------------------------------------------
+
+Bias lines moving 10 to 20% with VIN
+   Plain long-L mirrors drifted with VIN, and at ss_cold the impact-ionisation
+   current of L 2 um PMOS cascodes with 4 V across them added to the lines. The
+   mirrors have self-biased cascodes of L 8 um on both sides, ratios are counts
+   of identical units, and enable acts on the gates, not in the sources.
+
+UVLO threshold spread of 1.61 to 2.22 V
+   An NMOS VGS scaled by a divider carried its full temperature coefficient.
+   The reference NMOS now runs at its zero-TC density (W/L 0.5/20 at 0.25 uA).
+
+Soft-start time spread of 0.98 to 1.8 ms
+   The charge current came from a PMOS ratio of mixed geometries. It is one of
+   13 identical units into 32 pF, which gives 1.46 to 2.12 ms over the
+   corners.
+
+Clamp that never acted
+   With its body on VIN, the body effect lifted the FB clamp level above VREF.
+   The clamp PMOS has its body on SS.
+
+Disabled current of 39 uA (ff_cold)
+   Floating comparator outputs left inverters half on while disabled. The
+   soft-start comparator output is held low by OFF and the thermal output
+   inverter is starved from IB_TH.
+
+Thermal comparator offset moving with VIN
+   A single stage decided at VIN/2. A second stage copies the load with a
+   half-tail sink, and the pair and loads were enlarged for about 2 mV (1 C)
+   of offset sigma.
+
+Thermal taps from the plan
+   The kit's pnp_05v5 (W 3.4 um, 1 uA) reads 0.433 V at 150 C and 0.485 V at
+   125 C, higher than the 0.41 V the plan assumed. Taps of 0.397 and 0.450 V
+   never trip below 166 C, and the plan's 0.410 and 0.470 V leave only about
+   1 C to the 165 C limit at ss. The taps are 0.418 V (trip) and 0.464 V
+   (release), set from the simulated V_EB.
+
+Testbenches
+-----------
+
+Load current sources pulling VOUT below ground
+   An ideal current sink on VOUT draws its current from the substrate diodes
+   while the regulator is off, and VOUT sat at -1.74 V, so the soft-start never
+   began. Every current load is a behavioural source that eases off below
+   0.5 V, as a real load does.
+
+Limit-loop probe at the sense gates
+   A probe between GATE and the sense gates leaves the path from the pass
+   device through VOUT into the sense cascodes and the fold level closed, and
+   read a DC loop gain of -180 degrees. The limiter output has its own port
+   (LIMIT) on the inner level, and ``limit_loop`` probes there, which breaks
+   every path through the limiter.
+
+No hysteresis from a DC temperature sweep
+   ngspice solves every point of a DC sweep afresh, so the comparator lands in
+   whichever state Newton finds, and above about 167 C it does not converge.
+   ``thermal`` holds each temperature in a short transient from a start state
+   forced by .ic and bisects, between 120 and 166 C for the trip.
