@@ -23,20 +23,47 @@ xpe1 enx ph VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd
 * 0.25 uA extra pull-up while disabled
 xpe2 enh ph VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpes enx enon enh VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Once xpes opens, enh sits at VIN on a current source, and the end of the enon
+* edge would couple it above VIN.
+xcenh enh VIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * W/L centres the threshold in 0.6 to 1.1 V over corners
-xne enx EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xne encas enslow GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Gate at VIN. enx is held only by the 0.5 uA pull-up, and without the cascode the
+* EN edge, coupled through xne, lifts it above VIN. Minimum size, because the charge
+* of its own channel forming is drawn from enx. encas floats while xne is off, so
+* it has its own capacitor. It goes to VIN, because the pull-up would need 10 us
+* to charge it from ground and EN would read high during a fast VIN ramp.
+xnec enx VIN encas GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcencas encas VIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* EN filter, about 1 us
+xren EN enslow GND sky130_fd_pr__res_high_po_0p35 l=500
+xcen enslow GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* enable logic
+* Every logic stage drives its net through 100 kOhm into 10 pF, so the nets move in
+* about 1 us. With sharp edges the gate coupling of the next stage kicks a weakly
+* held neighbour beyond a rail. Each capacitor goes to the rail its net sits on while
+* running, so a dip of VIN at a load step cannot open a gap wider than VIN.
 * L 2 limits crowbar current while EN sits near its threshold
-xpi1 enon enx VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xni1 enon enx GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpi2 enoff enon VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xni2 enoff enon GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpi1 enonraw enx VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni1 enonraw enx GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrenon enonraw enon GND sky130_fd_pr__res_high_po_0p35 l=100
+xcenon enon VIN sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xpi2 enoffraw enon VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni2 enoffraw enon GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrenoff enoffraw enoff GND sky130_fd_pr__res_high_po_0p35 l=100
+xcenoff enoff GND sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * undervoltage lockout
 * The divider is cut while disabled, so its tap reads 0 V and the lockout is asserted.
 xpus utop enoff VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 4.5 MOhm, 1.1 uA at 5 V
 xru1 utop utap GND sky130_fd_pr__res_high_po_0p35 l=1700
+* holds utop at ground while xpus turns on, whose forming channel draws on it
+xcutop utop GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xru2 utap umid GND sky130_fd_pr__res_high_po_0p35 l=2200
+* about 2 us, so xnu turns on slowly
+xcutap utap GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * shorted while under voltage, sets about 0.23 V of hysteresis
 xru3 umid GND GND sky130_fd_pr__res_high_po_0p35 l=650
 xnus umid uv GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,33 +71,53 @@ xnus umid uv GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29
 xpu uvx ph VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The NMOS VGS is the lockout reference. At 0.25 uA this W/L sits near its zero-TC point
 * (about 1.3 V), so the threshold moves with process only, not with temperature.
-xnu uvx utap GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpi3 vinok uvx VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xni3 vinok uvx GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpi4 uv vinok VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xni4 uv vinok GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnu ucas utap GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Cascode with its gate at VIN, as for EN. The long xnu channel forms as utap rises,
+* and part of its charge would otherwise be drawn from uvx and lift it above VIN.
+xnuc uvx VIN ucas GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* to VIN for the same reason as encas
+xcucas ucas VIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* To VIN, unlike the rule above, so uvx follows a fast VIN ramp and the lockout
+* holds from the first volt.
+xcuvx uvx VIN sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xpi3 vinokraw uvx VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni3 vinokraw uvx GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrvinok vinokraw vinok GND sky130_fd_pr__res_high_po_0p35 l=100
+xcvinok vinok VIN sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xpi4 uvraw vinok VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni4 uvraw vinok GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xruv uvraw uv GND sky130_fd_pr__res_high_po_0p35 l=100
+xcuv uv GND sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * off logic, run = nor(enoff, uv, HOT)
 xpr1 run1 enoff VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpr2 run2 uv run1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpr3 run HOT run2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr3 runpull HOT run2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Release is slow (about 50 us) and assertion fast. The thermal comparator reads hot
+* while its bias comes up, and OFF must still be asserted when it does. A glitch of
+* OFF after the lines have started cuts IB_DRV at once and kicks the driver's source
+* node below ground.
+xrrun runpull run GND sky130_fd_pr__res_high_po_0p35 l=5000
+xcrunpull runpull VIN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xnr1 run enoff GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnr2 run uv GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnr3 run HOT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrun run VIN sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * OFF and OFFB buffers
 xpo1 OFF run VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xno1 OFF run GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpo2 OFFB OFF VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xno2 OFFB OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcoff OFF GND sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcoffb OFFB VIN sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* mirror hop, enabled by EN
-* The enable switches sit on the gate to keep any drop out of the mirror.
-xngp ngate enon nbot GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpgp ngate enoff nbot VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xngd ngate enoff GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* mirror hop
+* Always on. While disabled its 1 uA flows from xpmo through xrp, and the lines are
+* held off at the PMOS gates alone. Switching this gate left it floating between
+* break and make, and the enable edges kicked it below ground.
 * one reference unit, 1 uA
-xnm nmx ngate GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnm nmx nbot GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnmc pcas IBIAS nmx GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS reference, self-biased cascode
@@ -82,6 +129,22 @@ xpmc pbias pcas pmx VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.3
 xpm pmx pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * holds every line off while disabled
 xpmo pbias enon VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 20 pF slews the mirror gates at about 0.05 V/us when enabled. A fast swing forms
+* the cascode channels at once, and the part of that charge drawn through the
+* drains pulls the idle lines below ground.
+xcpb pbias VIN sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcpc pcas VIN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* line capacitors
+* Each idle line rests at a few tens of mV on a diode at zero current. 2 pF keeps
+* what is left of the turn-on kick from taking it below ground.
+xcota_line IB_OTA GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xclim_line IB_LIM GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcsns_line IB_SNS GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcss_line IB_SS GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcth_line IB_TH GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 20 pF on IB_DRV slows the driver's ceiling as OFF releases
+xcdrv_line IB_DRV GND sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * IB_OTA, 2 uA
 xpota ota1 pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
@@ -91,6 +154,8 @@ xcota IB_OTA pcas ota1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=
 xpdrv drv1 pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 xcdrv drv2 pcas drv1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 xsdrv IB_DRV OFF drv2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drv2 floats near VIN while OFF, and the cascode coupled it above VIN as the gates moved
+xcdrv2 drv2 VIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * IB_LIM, 1 uA
 xplim lim1 pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

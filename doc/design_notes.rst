@@ -105,6 +105,30 @@ Thermal taps from the plan
    1 C to the 165 C limit at ss. The taps are 0.418 V (trip) and 0.464 V
    (release), set from the simulated V_EB.
 
+Device stress at start-up
+-------------------------
+
+Nodes pushed past the rails at VIN 5.5 V (6.325 V at ff_hot)
+   In the EN-step start-ups the soft-start's charge node swung to -0.8 V and
+   the inner node of its NOR gate to VIN + 0.39 V, because both floated while
+   their switches were off and gate edges kicked them. The charge current is
+   now steered, into SS through a transmission gate or to ground once SS is
+   tied to VREF, and the NOR became an inverter, so every node has a driven
+   path. That took the figure to 5.702 V.
+
+Weakly held bias and logic nodes kicked past the rails (5.702 V at ff_hot)
+   Diode-connected line ends at zero current, the enable and lockout inputs and
+   the thermal comparator's inner nodes were kicked by fast internal gate edges
+   and by the channel charge that a device draws from its drain as it turns on.
+   Every logic stage in the bias block now drives its net through 100 kOhm
+   into 10 pF, the EN and lockout inputs have cascodes, the mirror hop stays
+   on, the lines and comparator nodes have small MIM capacitors, and OFF
+   releases about 50 us after the comparators settle. This added about 140 pF
+   of MIM to bias and thermal and took the figure to 5.502 V at ff_cold. The
+   last 2 mV come from the driver's DRIVE node and the limiter's TAP node
+   dipping below ground and GATE rising above VIN at bias start, and are still
+   open.
+
 Testbenches
 -----------
 
@@ -126,3 +150,21 @@ No hysteresis from a DC temperature sweep
    whichever state Newton finds, and above about 167 C it does not converge.
    ``thermal`` holds each temperature in a short transient from a start state
    forced by .ic and bisects, between 120 and 166 C for the trip.
+
+Fold line that collapsed near 1.7 V
+   With VOUT forced up at 1.75 V/ms, FB rose faster than the soft-start ramp
+   (0.57 V/ms at its slowest), the reference fell behind FB and the driver let
+   go, which read as a fold margin of -48 mA. ``foldback`` now raises VOUT over
+   4 ms.
+
+Regulation loop that read positive feedback at ss_hot
+   At 125 C the soft-start clamp's leakage makes a second path from FB to the
+   reference, and a probe that left it closed read a DC loop gain of -180
+   degrees. The clamp now reads FB on the error amplifier's side of the probe,
+   so ``loop`` sees both paths.
+
+Operating points at light load and at the cold corner
+   Newton and both stepping methods fail there, and ngspice's default fallback
+   (a 10 us pseudo-transient) stops long before the soft-start is done. The AC
+   testbenches set the fallback to a 6 ms start-up (``optran``), so their
+   operating point is the settled circuit.

@@ -111,9 +111,15 @@ named as in ``signoff/marfold.limits.toml``.
        cools far enough, so the output stays off for good. An EN rise at
        125 C can also power up tripped.
      - serious
-     - TRIP_FIX
-     - ``thermal`` at every corner (release above 125 C), and a restart from
-       the tripped state at 125 C.
+     - The kit's sensor reads higher than the plan assumed (0.485 V at 125 C,
+       0.433 V at 150 C), so the suggested 0.397 V and 0.450 V taps would not
+       trip below 166 C. The taps are 0.418 V (trip) and 0.464 V (release).
+       The trip falls at 155 to 160 C and the release at 132.6 to 137.3 C
+       over the corners. A 20-sample mismatch run of the thermal block put
+       the release at 129.4 C, mean less three sigma.
+     - ``thermal`` at every corner, with the project's own rows
+       ``thermal_release_above_range`` (release above 125 C) and
+       ``thermal_restart_125c`` (a start from the tripped state at 125 C).
    * - 11
      - The specification asks for VOUT accuracy, phase margin, undershoot and
        onset on the extracted core, while the plan runs those testbenches on
@@ -130,5 +136,13 @@ named as in ``signoff/marfold.limits.toml``.
        one lag network, leaving 22 to 38 degrees. The 1 MHz bound also came
        from a wrong zero (gm_pass/(2 pi C_gd) is about 27 GHz, not 27 MHz).
      - serious
-     - LOOP_FIX
-     - ``loop`` at both ESR ends, row ``phase_margin``.
+     - The pass device's zero is near 20 GHz (gm 0.244 S, C_gd 1.98 pF at
+       ff_cold and 50 mA), so the 1 MHz bound was dropped. A degenerated input
+       pair and a lag network (540 kOhm, 100 pF, zero near 3 kHz) hold the
+       OTA's mid-band gain flat near 43 up to about 1 MHz, the 50 mA gate pole
+       sits near 20 MHz, and a 0.8 pF feed-forward capacitor across the upper
+       divider resistor adds about 6 degrees at 20 mOhm. Light load proved as
+       hard as 50 mA, because DIBL raises the real pass-to-diode ratio to about
+       2200 at 0.1 mA.
+     - ``loop`` at four loads by both ESR ends, row ``phase_margin`` at every
+       corner (55.7 degrees at worst, ff_cold, schematic).

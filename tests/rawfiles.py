@@ -3,13 +3,16 @@
 import numpy as np
 
 
+def _header(plotname, names, points, complex_values):
+    lines = ["Title: test", "Date: none", f"Plotname: {plotname}", f"Flags: {'complex' if complex_values else 'real'}",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    return lines + [f"\t{index}\t{name}\t{'voltage' if name.startswith('v(') else 'notype'}" for index, name in enumerate(names)]
+
+
 def write_ascii(path, plotname, vectors, complex_values=False):
     names = list(vectors)
     points = len(vectors[names[0]])
-    lines = ["Title: test", "Date: none", f"Plotname: {plotname}", f"Flags: {'complex' if complex_values else 'real'}",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'voltage' if name.startswith('v(') else 'notype'}" for index, name in enumerate(names)]
-    lines.append("Values:")
+    lines = _header(plotname, names, points, complex_values) + ["Values:"]
     for point in range(points):
         for index, name in enumerate(names):
             value = vectors[name][point]
@@ -22,10 +25,7 @@ def write_ascii(path, plotname, vectors, complex_values=False):
 def write_binary(path, plotname, vectors, complex_values=False):
     names = list(vectors)
     points = len(vectors[names[0]])
-    header = ["Title: test", "Date: none", f"Plotname: {plotname}", f"Flags: {'complex' if complex_values else 'real'}",
-              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    header.append("Binary:")
+    header = _header(plotname, names, points, complex_values) + ["Binary:"]
     columns = []
     for name in names:
         values = np.asarray(vectors[name], dtype=complex if complex_values else float)
