@@ -20,14 +20,22 @@ printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > .spiceinit
   echo "xdut vin 0 vout vref ibias en marfold"
   echo "rload vout 0 36"
   echo ".control"
+  echo "optran 1 1 1 10u 6m 0"
   echo "op"
   echo "print v(vout)"
   echo ".endc"
   echo ".end"
 } > elaborate.sp
 ngspice -b elaborate.sp > elaborate.log 2>&1 || { tail -20 elaborate.log; exit 1; }
-if grep -Ei 'error|fatal|unknown subckt|could not find|too (few|many) parameters|transient op|aborted' elaborate.log; then
+if grep -Ei 'error|fatal|unknown subckt|could not find|too (few|many) parameters|aborted' elaborate.log; then
   echo "elaboration failed: see build/elaborate/elaborate.log"
   exit 1
 fi
-echo "elaborated: marfold with every block, operating point at tt: $(grep -i 'v(vout)' elaborate.log)"
+
+# The operating point may come from ngspice's 6 ms start-up fallback, so check that it regulates.
+vout=$(sed -n 's/^v(vout) = \([-0-9.e+]*\).*/\1/p' elaborate.log | tail -n 1)
+if [ -z "$vout" ] || ! awk -v v="$vout" 'BEGIN { exit !(v > 1.7 && v < 1.9) }'; then
+  echo "elaboration failed: VOUT at the operating point is '${vout:-missing}', not near 1.8 V"
+  exit 1
+fi
+echo "elaborated: marfold with every block, VOUT $vout V at the tt operating point"
