@@ -2,8 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while designing marfold, with what caused it and
-what was changed. Figures are from schematic runs of the block testbenches
-unless the entry says otherwise.
+what was changed. Every figure comes from a schematic run. Those under
+"Device stress at start-up" and "Testbenches" come from the sign-off
+testbenches in ``benches/``, the others from block testbenches that were run
+outside the repository while each block was designed.
 
 Error amplifier and driver
 --------------------------

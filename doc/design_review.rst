@@ -114,9 +114,10 @@ named as in ``signoff/marfold.limits.toml``.
      - The kit's sensor reads higher than the plan assumed (0.485 V at 125 C,
        0.433 V at 150 C), so the suggested 0.397 V and 0.450 V taps would not
        trip below 166 C. The taps are 0.418 V (trip) and 0.464 V (release).
-       The trip falls at 155 to 160 C and the release at 132.6 to 137.3 C
-       over the corners. A 20-sample mismatch run of the thermal block put
-       the release at 129.4 C, mean less three sigma.
+       In the sign-off run (schematic) the trip falls at 155 to 160 C and
+       the release at 132.6 to 137.3 C over the corners. A 20-sample
+       mismatch run of the thermal block's own testbench, outside CI, put the
+       release at 129.4 C, mean less three sigma.
      - ``thermal`` at every corner, with the project's own rows
        ``thermal_release_above_range`` (release above 125 C) and
        ``thermal_restart_125c`` (a start from the tripped state at 125 C).
@@ -137,12 +138,14 @@ named as in ``signoff/marfold.limits.toml``.
        from a wrong zero (gm_pass/(2 pi C_gd) is about 27 GHz, not 27 MHz).
      - serious
      - The pass device's zero is near 20 GHz (gm 0.244 S, C_gd 1.98 pF at
-       ff_cold and 50 mA), so the 1 MHz bound was dropped. A degenerated input
+       ff_cold and 50 mA, from a block testbench of the regulation path run
+       outside CI, schematic), so the 1 MHz bound was dropped. A degenerated input
        pair and a lag network (540 kOhm, 100 pF, zero near 3 kHz) hold the
        OTA's mid-band gain flat near 43 up to about 1 MHz, the 50 mA gate pole
        sits near 20 MHz, and a 0.8 pF feed-forward capacitor across the upper
-       divider resistor adds about 6 degrees at 20 mOhm. Light load proved as
+       divider resistor adds about 6 degrees at 20 mOhm (same block
+       testbench). Light load proved as
        hard as 50 mA, because DIBL raises the real pass-to-diode ratio to about
        2200 at 0.1 mA.
      - ``loop`` at four loads by both ESR ends, row ``phase_margin`` at every
-       corner (55.7 degrees at worst, ff_cold, schematic).
+       corner (55.5 degrees at worst, ff_cold, sign-off run, schematic).
