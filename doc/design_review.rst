@@ -93,8 +93,11 @@ named as in ``signoff/marfold.limits.toml``.
      - Two 0 V probe sources inside the product netlist would stand between
        its analog blocks in every run.
      - moderate
-     - ``marfold_split`` keeps FBD apart from FB and GATE apart from SGATE,
-       and ``marfold`` joins each pair by node name.
+     - ``marfold_split`` keeps FBD apart from FB and GATE apart from LIMIT
+       (the limiter output), and ``marfold`` joins each pair by node name. The
+       limit-loop probe moved from the sense gates to the limiter output,
+       because a probe at the sense gates leaves the path through VOUT and
+       the sense cascodes closed (see the design notes).
      - ``loop`` and ``limit_loop`` instantiate ``marfold_split``; every other
        testbench uses ``marfold``.
    * - 9
