@@ -87,8 +87,8 @@ named as in ``signoff/marfold.limits.toml``.
      - One off signal turns the driver's ceiling off, pulls GATE to VIN and
        discharges the soft-start. The sensor and comparator are biased from
        EN alone.
-     - ``thermal`` (the down sweep must release before a hysteresis is
-       printed).
+     - ``thermal`` (a start from the tripped state must release before a
+       hysteresis is printed) and the row ``thermal_restart_125c``.
    * - 8
      - Two 0 V probe sources inside the product netlist would stand between
        its analog blocks in every run.
