@@ -6,9 +6,9 @@
 * 2 uA x 200 kOhm puts the cascode gates 0.4 V above the mirror gates
 xrn IBIAS nbot GND sky130_fd_pr__res_high_po_0p35 l=200
 * same L as the hop cascode, so both mirror units see the same VDS
-xnbc nbot IBIAS nbx GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xnbc nbot IBIAS nbx GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 * two 1 uA units, long L against VDS error
-xnb nbx nbot GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xnb nbx nbot GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 
 * housekeeping bias
 * 0.5 uA, always on, for the enable and lockout pull-ups
@@ -147,12 +147,12 @@ xcth_line IB_TH GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcdrv_line IB_DRV GND sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * IB_OTA, 2 uA
-xpota ota1 pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
-xcota IB_OTA pcas ota1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xpota ota1 pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+xcota IB_OTA pcas ota1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 
 * IB_DRV, 2 uA, off while OFF
-xpdrv drv1 pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
-xcdrv drv2 pcas drv1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xpdrv drv1 pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+xcdrv drv2 pcas drv1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 xsdrv IB_DRV OFF drv2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * drv2 floats near VIN while OFF, and the cascode coupled it above VIN as the gates moved
 xcdrv2 drv2 VIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -4,7 +4,7 @@
 * ceiling
 xbias IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 300 units of the bias diode, 0.6 mA, in triode below the ceiling
-xceil SRC IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=300
+xceil SRC IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=300 m=300
 
 * common-source stage
 * W/L 24, the density of the OTA's NMOS mirror at about 2.5 mA load,
@@ -15,7 +15,7 @@ xcs GATE IN SRC GND sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 nf=1 ad=13.92 as=13.92
 * 5 units of the pass, K = 200 by geometry. At light load and high VIN the
 * diode's low VDS makes the real ratio up to about 2200 (DIBL), so the gate pole
 * falls to about 45 kHz at 0.1 mA. The OTA's lag network is placed for that case.
-xdiode GATE GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
+xdiode GATE GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5
 
 * off
 xoffn IB OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -4,7 +4,7 @@
 * bias
 xbias IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 10 units of the bias diode, 20 uA tail
-xtail TAIL IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
+xtail TAIL IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
 
 * input pair
 * native threshold, keeps drain headroom under the cascoded loads to about VIN 2.4 V
@@ -27,10 +27,10 @@ xrbiasn GN DN GND sky130_fd_pr__res_high_po_0p35 l=48
 * B = 2 mirrors
 * Keep the PMOS cascodes at L 1 um. The kit's L 2 um bin of this device gives a
 * substrate current of about 2% at VSD 1.7 V (ss, hot), which cuts the gain to 40 dB.
-xoutp SO GP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
-xoutpc OUT DP SO VIN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=2
-xmirp SM GN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
-xmirpc NTOP DN SM VIN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=2
+xoutp SO GP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
+xoutpc OUT DP SO VIN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=2 m=2
+xmirp SM GN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
+xmirpc NTOP DN SM VIN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=2 m=2
 
 * NMOS mirror
 * wide for a low saturation voltage, OUT sits near 0.4 V at 0.1 mA and 125 C
@@ -44,5 +44,5 @@ xoutnc OUT NTOP SO2 GND sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23
 * lag network
 * 540 kOhm sets the mid-band gain near 42, 100 pF puts its zero near 3 kHz
 xrlag OUT LAG GND sky130_fd_pr__res_high_po_0p35 l=540
-xclag LAG GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
+xclag LAG GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=56 m=56
 .ends ota

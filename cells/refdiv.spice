@@ -14,12 +14,12 @@ xrs1 VTRIP GND GND sky130_fd_pr__res_high_po_0p35 l=558
 * bias from IB_SS
 * Every ratio below is a count of identical units, so the ramp rate holds over corners.
 * four 0.25 uA units
-xnd IB_SS IB_SS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xnd IB_SS IB_SS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 * 0.5 uA comparator tail
-xnt tail IB_SS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xnt tail IB_SS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 * 0.25 uA into the charge mirror
 xnc pchg IB_SS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcd pchg pchg VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=13
+xpcd pchg pchg VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=13 m=13
 
 * ramp source and capacitor
 * one unit of thirteen, about 19 nA
