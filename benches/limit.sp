@@ -1,4 +1,4 @@
-* limit: load swept up through the current limit at VIN 3.0, 4.0, 5.5 V and the corner supply
+* limit: current-limit onset at VIN 3.0, 4.0, 5.5 V and the corner supply
 .include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
@@ -9,13 +9,15 @@ rsupply supply vin 0.05
 venable enable_drive 0 pwl(0 0 20u 0 21u 3.0)
 renable enable_drive en 10k
 
-xdut vin 0 vout vref ibias en marfold
+* The onset is read as the regulator's own output current, at the pin, so
+* the output capacitor's discharge as VOUT sags is not counted in it.
+xdut vin 0 pin vref ibias en marfold
+vammeter pin vout 0
 cout vout out_esr 1u
 resr out_esr 0 0.1
 
-* 40 mA once started, then up at 100 mA/ms; below 0.5 V the load eases off
-vammeter vout load 0
-bload load 0 i = (40m*min(1, time/2.2m) + 100*max(time - 2.5m, 0)) * min(1, max(v(load), 0)/0.5)
+* 60 mA once started, then up at 20 mA/ms; below 0.5 V the load eases off
+bload vout 0 i = (60m*min(1, time/2.2m) + 20*max(time - 2.5m, 0)) * min(1, max(v(vout), 0)/0.5)
 
 .control
 let onsets = vector(4)
@@ -25,7 +27,7 @@ foreach value 0 3.0 4.0 5.5
     alterparam supply_level = $value
     reset
   end
-  tran 1u 3.8m
+  tran 1u 5.8m
   meas tran regulated avg v(vout) from=2.4m to=2.5m
   let threshold = 0.95*regulated
   meas tran sags when v(vout)=$&threshold fall=1 td=2.5m
