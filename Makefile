@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 APT_PACKAGES := python3-numpy python3-scipy python3-pytest python3-matplotlib python3-venv
 
-.PHONY: all setup netlist signoff test pending clean
+.PHONY: all setup netlist signoff test pending crossings clean
 
 all: netlist
 
@@ -34,6 +34,12 @@ signoff: netlist
 
 test: setup
 	$(VENV)/bin/python3 -m pytest
+
+# each block's bench at the crossings of the ranges, outside CI; results go to
+# build/crossings/spec/table.md and are recorded in doc/crossings.rst
+CROSSING_BENCHES := function regulation dropout loop limit foldback short startup limit_loop thermal vin_ramp
+crossings: netlist
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 -j 4 --out build/crossings
 
 pending:
 	@cat signoff/pending
