@@ -170,3 +170,33 @@ Operating points at light load and at the cold corner
    (a 10 us pseudo-transient) stops long before the soft-start is done. The AC
    testbenches set the fallback to a 6 ms start-up (``optran``), so their
    operating point is the settled circuit.
+
+Onset read while VOUT collapsed
+   ``limit`` used to read the load current where VOUT had fallen 5%, with the
+   load rising at 100 mA/ms. VOUT fell at 4 to 6 V/ms there, so the 1 uF
+   supplied 4 to 6 mA of the reading (79.5 to 81.9 mA at ss_hot against 74.3
+   to 76.2 mA from a DC bisection of a resistive load). The testbench now
+   reads the regulator's own current at the pin, outside the output
+   capacitor, with the load rising at 20 mA/ms from 60 mA. It gives 74.3 to
+   76.2 mA at ss_hot and 108.0 to 109.3 mA at ff_cold (``limit``, schematic),
+   the same as the bisection.
+
+Regulation points read before they settled
+   After a step from 50 mA to 0.1 mA only 0.1 mA discharges the 1 uF, and
+   VOUT was still falling at 80 to 100 mV/ms at the end of a 100 us window
+   (1.8168 V against 1.8014 V settled, ff_hot). After a step up, the lag
+   network leaves a tail that still moved 0.4 mV in 40 us at 200 us (tt).
+   ``regulation`` now raises the load in 50 us, holds each point 400 us,
+   ramps from 50 mA back to 0.1 mA over 200 us and holds that point 600 us.
+   A point whose mean moved more than 0.1 mV in the last 40 us of its window
+   has not settled, and then the testbench prints no figure.
+
+Mismatch of multiplied devices
+   The kit scales a device's mismatch by its own ``mult`` parameter, not by
+   ngspice's ``m``. With ``m`` alone the 4 mm pass array drew one unit's
+   sigma, as did every other multiplied device. Every kit device with
+   ``m=N`` now has ``mult=N`` too. In 30-sample runs at tt (schematic), the
+   mismatch rows moved from 1.7576 to 1.7635 V (VOUT, mean less three sigma),
+   1.8468 to 1.8335 V (VOUT, mean plus three sigma), 86.0 to 81.8 mA and
+   104.8 to 99.0 mA (onset, the new ``limit`` reading). The onset's mean
+   moved from about 95 to 90 mA with the reading, not with the mismatch.
