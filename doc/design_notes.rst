@@ -198,5 +198,4 @@ Mismatch of multiplied devices
    ``m=N`` now has ``mult=N`` too. In 30-sample runs at tt (schematic), the
    mismatch rows moved from 1.7576 to 1.7635 V (VOUT, mean less three sigma),
    1.8468 to 1.8335 V (VOUT, mean plus three sigma), 86.0 to 81.8 mA and
-   104.8 to 99.0 mA (onset, the new ``limit`` reading). The onset's mean
-   moved from about 95 to 90 mA with the reading, not with the mismatch.
+   104.8 to 99.0 mA (onset, the new ``limit`` reading).
