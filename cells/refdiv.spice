@@ -25,14 +25,16 @@ xpcd pchg pchg VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.2
 * one unit of thirteen, about 19 nA
 xpch chg pchg VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The ramp current is steered, never cut off. It goes into SS through a transmission gate
-* while ramping or OFF, and to ground through xdump once SS is tied to VREF, so no current
+* while ramping or OFF, and into VREF through xdump once SS is tied to VREF, so no current
 * crosses the tie. A cut-off chg floats, and the gate edges of xpch kick it below ground.
 * With chg on SS, xpcs no longer cascodes xpch, and the ramp rate falls about 2% over the ramp.
 xpcs SS close chg VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * small, it passes only the ramp current
 xncs SS doneb chg GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* A PMOS, so chg rests a VSG above ground and an edge cannot push it below
-xdump GND doneb chg VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A copy of the tie, so it takes the ramp current only once the tie conducts. A dump to
+* ground that turned on first left SS undriven over part of the comparator's swing at
+* VIN 3.0 V, and the operating point could rest there with SS below VREF.
+xdump chg close VREF GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 32 pF with 19 nA reaches VREF in 1.65 ms at tt and 1.4 ms at the fast corners
 xcss SS GND sky130_fd_pr__cap_mim_m3_1 w=126 l=126
 
