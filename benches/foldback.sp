@@ -14,10 +14,11 @@ vammeter pin vout 0
 cout vout out_esr 1u
 resr out_esr 0 0.1
 
-* forcing source: 0 V while the bias settles, then up to 1.746 V in 4 ms.
-* FB must rise slower than the soft-start ramp (0.57 V/ms at its slowest),
-* or the reference falls behind FB and the driver lets go.
-vforce force 0 pwl(0 0 1m 0 5m 1.746)
+* forcing source: 0 V until the fold blanking of a start into a short has
+* ended (at most 4 ms after EN rises), then up to 1.746 V in 3 ms. FB must
+* rise slower than the soft-start ramp (0.57 V/ms at its slowest), or the
+* reference falls behind FB and the driver lets go.
+vforce force 0 pwl(0 0 4.2m 0 7.2m 1.746)
 rforce force vout 0.1
 
 .save all @m.xdut.xsplit.xcore.xdriver.xcs.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -30,18 +31,18 @@ foreach value 0 3.0 5.5
     alterparam supply_level = $value
     reset
   end
-  tran 1u 5m
+  tran 1u 7.2m
   let fold_line = i(vammeter)*1000
   let over_load_line = fold_line - v(vout)/36*1000
-  meas tran least min over_load_line from=0.9m to=5m
+  meas tran least min over_load_line from=4.1m to=7.2m
   let margins[run] = least
   if $value eq 5.5
-    meas tran shorted avg fold_line from=0.8m to=0.9m
+    meas tran shorted avg fold_line from=4.0m to=4.1m
     let isc_ma = shorted
     print isc_ma
     * driver branch current with VOUT at 0 V, which no row judges
     let branch = @m.xdut.xsplit.xcore.xdriver.xcs.msky130_fd_pr__nfet_g5v0d10v5[id]*1000
-    meas tran driver_branch_ma avg branch from=0.8m to=0.9m
+    meas tran driver_branch_ma avg branch from=4.0m to=4.1m
   end
   unlet least
   let run = run + 1

@@ -1,0 +1,36 @@
+* start_short: EN rises into a hard output short at VIN 5.5 and 3.0 V
+.include ../cells/ldo_core.spice
+.include ../cells/marfold.spice
+.include pins.inc
+
+.param supply_level=5.5
+vsupply supply 0 {supply_level}
+rsupply supply vin 0.05
+venable enable_drive 0 pwl(0 0 20u 0 21u 3.0)
+renable enable_drive en 10k
+
+xdut vin 0 vout vref ibias en marfold
+cout vout out_esr 1u
+resr out_esr 0 0.1
+
+* 10 mOhm on the pin before EN rises
+vammeter vout short 0
+rshort short 0 0.01
+
+.save i(vammeter)
+
+.control
+* The fold is blanked for at most 4 ms after EN rises, so the current is read from 4.2 to 4.5 ms.
+foreach value 5.5 3.0
+  alterparam supply_level = $value
+  reset
+  tran 1u 4.52m
+  meas tran shorted avg i(vammeter) from=4.22m to=4.52m
+  let isc_ma = shorted*1000
+  print isc_ma
+  unlet shorted
+  unlet isc_ma
+  destroy all
+end
+.endc
+.end
