@@ -17,7 +17,7 @@ resr out_esr 0 0.1
 vammeter vout short 0
 rshort short 0 0.01
 
-.save i(vammeter)
+.save i(vammeter) v(xdut.xsplit.blank)
 
 .control
 * The fold is blanked for at most 4 ms after EN rises, so the current is read from 4.2 to 4.5 ms.
@@ -28,8 +28,21 @@ foreach value 5.5 3.0
   meas tran shorted avg i(vammeter) from=4.22m to=4.52m
   let isc_ma = shorted*1000
   print isc_ma
+
+  * current while blanked and the end of the blanking, which no row judges
+  meas tran blanked avg i(vammeter) from=1.02m to=1.52m
+  let blanked_ma = blanked*1000
+  let half = $value/2
+  meas tran released when v(xdut.xsplit.blank)=$&half fall=1
+  let blank_end_ms = (released - 20u)*1000
+  print blanked_ma blank_end_ms
+
   unlet shorted
   unlet isc_ma
+  unlet blanked
+  unlet blanked_ma
+  unlet released
+  unlet blank_end_ms
   destroy all
 end
 .endc
