@@ -16,6 +16,8 @@ resr out_esr 0 0.1
 .control
 tran 10u 30m
 meas tran vout_v avg v(vout) from=29m to=30m
+* a failed second run must not measure the first one's waveform
+destroy all
 alterparam supply_v = 5.5
 reset
 tran 10u 30m
