@@ -29,8 +29,10 @@ vprofile profile 0 pwl(0 0.1m 2600u 0.1m 2650u 1m 3000u 1m 3050u 10m 3400u 10m 3
 tran 1u 9.2m
 
 * Each point is the mean of the last 20 us of its window. A point whose mean
-* moved more than 0.1 mV from 40 us earlier has not settled, and then no figure
-* is printed.
+* moved more than 0.5 mV from 40 us earlier has not settled, and then no figure
+* is printed. The lag network's tail moves a point about 0.2 mV there, a few
+* millivolts from its end, while an overshoot that only 0.1 mA discharges
+* moves it about 4 mV.
 let ends = vector(16)
 let block = 0
 while block < 4
@@ -52,7 +54,7 @@ while window < 16
   meas tran level avg v(vout) from=$&begin to=$&stop
   meas tran earlier avg v(vout) from=$&early_begin to=$&early_stop
   let settled[window] = level
-  if abs(level - earlier) gt 0.1m
+  if abs(level - earlier) gt 0.5m
     echo window $&window at $&stop s has not settled: $&earlier V then $&level V
     let unsettled = unsettled + 1
   end

@@ -40,10 +40,8 @@ xcdb db VIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * second stage
 * Its PMOS copies the load and its sink is half the tail, so it switches where db meets da
-* and the decision does not move with VIN. It has the load's W/L at a quarter of its width:
-* at bias start db falls about 1 V before xp2 conducts, and the overlap of a W 8 device
-* coupled o2 1 mV below ground while xn2 held it there.
-xp2 o2 db VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* and the decision does not move with VIN.
+xp2 o2 db VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn2 o2 IB_TH GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * xn2 forms its channel as IB_TH comes up, and the share drawn from o2 lifted it above VIN
 xco2 o2 GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20
