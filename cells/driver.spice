@@ -3,8 +3,10 @@
 
 * ceiling
 xbias IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 300 units of the bias diode, 0.6 mA, in triode below the ceiling
-xceil SRC IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=300 m=300
+* 300 times the bias diode's width, 0.6 mA, in triode below the ceiling. Thirty wide
+* units rather than 300 copies of the diode, because every drawn unit is a device of its
+* own in the extracted netlist. The ceiling is a bound, so the width ratio is close enough.
+xceil SRC IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=30 m=30
 
 * common-source stage
 * W/L 24, the density of the OTA's NMOS mirror at about 2.5 mA load,
