@@ -25,29 +25,32 @@ rload vout 0 {load}
 * corner, so the fallback is a 6 ms start-up, long enough for the soft-start.
 optran 1 1 1 10u 6m 0
 set filetype=binary
-foreach resistance 0.02 0.5
-  * onset: bisect the load resistance until VOUT sits 5% below 1.8 V
-  let low = 5
-  let high = 40
-  let step = 0
-  while step lt 14
-    let middle = (low + high)/2
-    alterparam esr = $resistance
-    alterparam load = $&middle
-    reset
-    op
-    if v(vout) lt 1.71
-      let low = middle
-    else
-      let high = middle
-    end
-    let step = step + 1
-  end
 
-  * An onset that the bisection did not reach writes no probe files, so the post fails.
-  if abs(v(vout) - 1.71) gt 0.02
-    echo onset not reached: VOUT $&v(vout) V with $&middle Ohm
+* onset: bisect the load resistance until VOUT sits 5% below 1.8 V. The ESR
+* does not move the operating point, so one bisection serves both ends.
+let low = 5
+let high = 40
+let step = 0
+while step lt 12
+  let middle = (low + high)/2
+  alterparam load = $&middle
+  reset
+  op
+  if v(vout) lt 1.71
+    let low = middle
   else
+    let high = middle
+  end
+  let step = step + 1
+end
+
+* An onset that the bisection did not reach writes no probe files, so the post fails.
+if abs(v(vout) - 1.71) gt 0.02
+  echo onset not reached: VOUT $&v(vout) V with $&middle Ohm
+else
+  foreach resistance 0.02 0.5
+    alterparam esr = $resistance
+    reset
     ac dec 20 1m 1g
     let probe_return = v(limit)
     let probe_forward = v(gate)
@@ -61,9 +64,12 @@ foreach resistance 0.02 0.5
     let probe_current = i(vprobe)
     write tian_onset_{$resistance}_i.raw probe_return probe_forward probe_current
   end
+end
 
-  * hard short
-  alterparam load = 0.01
+* hard short
+alterparam load = 0.01
+foreach resistance 0.02 0.5
+  alterparam esr = $resistance
   reset
   ac dec 20 1m 1g
   let probe_return = v(limit)
