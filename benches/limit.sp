@@ -20,24 +20,34 @@ resr out_esr 0 0.1
 bload vout 0 i = (60m*min(1, time/2.2m) + 20*max(time - 2.5m, 0)) * min(1, max(v(vout), 0)/0.5)
 
 .control
+* The corner supply, then 3.0, 4.0 and 5.5 V where they differ from it
+let corner_vin = @vsupply[dc]
 let onsets = vector(4)
 let run = 0
 foreach value 0 3.0 4.0 5.5
+  let wanted = 1
   if $value gt 0
-    alterparam supply_level = $value
-    reset
+    if abs($value - corner_vin) lt 0.01
+      let wanted = 0
+    else
+      alterparam supply_level = $value
+      reset
+    end
   end
-  tran 1u 5.8m
-  meas tran regulated avg v(vout) from=2.4m to=2.5m
-  let threshold = 0.95*regulated
-  meas tran sags when v(vout)=$&threshold fall=1 td=2.5m
-  meas tran onset find i(vammeter) at=sags
-  let onsets[run] = onset*1000
-  unlet regulated
-  unlet sags
-  unlet onset
-  let run = run + 1
+  if wanted gt 0
+    tran 1u 5.8m
+    meas tran regulated avg v(vout) from=2.4m to=2.5m
+    let threshold = 0.95*regulated
+    meas tran sags when v(vout)=$&threshold fall=1 td=2.5m
+    meas tran onset find i(vammeter) at=sags
+    let onsets[run] = onset*1000
+    unlet regulated
+    unlet sags
+    unlet onset
+    let run = run + 1
+  end
 end
+let onsets = onsets[0,run - 1]
 let onset_min_ma = vecmin(onsets)
 let onset_max_ma = vecmax(onsets)
 print onset_min_ma onset_max_ma
