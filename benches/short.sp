@@ -20,13 +20,22 @@ sshort vout 0 short_drive 0 hard
 .model hard sw vt=0.5 vh=0.1 ron=0.01 roff=1g
 
 .control
+* The corner supply, then 5.5 V if it differs from it
+let corner_vin = @vsupply[dc]
 foreach value 0 5.5
+  let wanted = 1
   if $value gt 0
-    alterparam supply_level = $value
-    reset
+    if abs($value - corner_vin) lt 0.01
+      let wanted = 0
+    else
+      alterparam supply_level = $value
+      reset
+    end
   end
-  tran 1u 7m
-  meas tran vout_restart_v avg v(vout) from=6.6m to=7m
+  if wanted gt 0
+    tran 1u 7m
+    meas tran vout_restart_v avg v(vout) from=6.6m to=7m
+  end
 end
 .endc
 .end
