@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 APT_PACKAGES := python3-numpy python3-scipy python3-pytest python3-matplotlib python3-venv
 
-.PHONY: all setup netlist signoff test pending clean
+.PHONY: all setup netlist layout signoff test pending clean
 
 all: netlist
 
@@ -26,7 +26,19 @@ $(VENV)/.done:
 netlist: setup
 	bash scripts/elaborate.sh
 
-signoff: netlist
+# ldo_core drawn by Magic in batch from the kit's device generators
+LAYOUT := build/layout/ldo_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ldo_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $@ || { grep -iE 'error|invalid' $(@D)/magic.log | head -20; echo "layout failed: see $(@D)/magic.log"; exit 1; }
+
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit $$?; \

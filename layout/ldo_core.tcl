@@ -1,0 +1,545 @@
+# ldo_core layout: kit device generators, placed in rows and wired by this script
+
+# Every device is a generator cell with its own guard ring. Gates are brought up and
+# sources and drains down to bar zones above and below the cell, each net leaves on an
+# m1 escape at the cell's right side, and the escapes meet m2 tracks in a channel above
+# the row. Nets that span rows, and the ports, run on m1 trunks in a spine at the left.
+# Metal 3 and 4 are left to the MIM capacitors, which sit over the rows.
+
+set out_dir build/layout
+if {[info exists env(LAYOUT_DIR)]} { set out_dir $env(LAYOUT_DIR) }
+
+# pitches and spacings, um
+set bar_pitch 0.55
+set escape_pitch 0.6
+set track_pitch 0.6
+set cell_gap 1.6
+set row_gap 1.5
+set spine_pitch 0.8
+set ports {VIN GND VOUT FB SS GATE LIMIT VTH IB_OTA IB_DRV IB_LIM IB_SNS OFF OFFB}
+set wide {VIN 1.2 GND 1.2 GATE 0.6 LIMIT 0.6}
+set spine_nets [concat $ports ota.LAG limiter.CAPG limiter.FOLDG]
+
+# geometry helpers
+
+proc q {v} { expr {round($v * 200.0) / 200.0} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+proc via {level x y} {
+    set half [dict get {1 0.13 2 0.14 3 0.16} $level]
+    box values [q [expr {$x - $half}]]um [q [expr {$y - $half}]]um \
+        [q [expr {$x + $half}]]um [q [expr {$y + $half}]]um
+    sky130::via${level}_draw
+}
+
+proc width_of {net default} {
+    if {[dict exists $::wide $net]} { return [dict get $::wide $net] }
+    return $default
+}
+
+# generator cell: extent and ring centre lines in um
+proc generate {cell device params} {
+    load $cell
+    sky130::sky130_fd_pr__${device}_draw \
+        [dict merge [sky130::sky130_fd_pr__${device}_defaults] $params]
+    set ring [property FIXED_BBOX]
+    select top cell
+    set extent [box values]
+    if {$ring eq ""} { set ring $extent }
+    select clear
+    load ldo_core
+    set um {}
+    foreach v [concat $extent $ring] { lappend um [magic::i2u $v] }
+    return $um
+}
+
+proc layer_box {cell layer} {
+    load $cell
+    select top cell
+    select clear
+    select area $layer
+    set extent {}
+    foreach v [select bbox] { lappend extent [magic::i2u $v] }
+    select clear
+    load ldo_core
+    return $extent
+}
+
+# device descriptions
+
+# A point is {net x y side}: a contact on the cell's own m1 that is carried to the bar
+# zone above (top) or below (bottom) the cell. {jump x1 x2 y} joins two resistor pads.
+proc row_start {} {
+    set ::row_cells {}
+}
+
+proc row_add {cell extent body points} {
+    lappend ::row_cells [list $cell $extent $body $points]
+}
+
+# cols: the net of each source or drain column, gates: the net of each finger
+proc mos {cell device w l cols gates body} {
+    set nf [llength $gates]
+    set extent [generate $cell $device [list w $w l $l nf $nf botc 0 viagr 100]]
+    set pmos [string match pfet* $device]
+    lassign [layer_box $cell [expr {$pmos ? "mvpdiff" : "mvndiff"}]] dx1 dy1 dx2 dy2
+    set pitch [expr {$l + 0.29}]
+    set pad [expr {$dy2 + ($pmos ? 0.32 : 0.275)}]
+    set points {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend points [list [lindex $cols $k] [expr {$dx1 + 0.145 + $k * $pitch}] 0.0 bottom]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend points [list [lindex $gates $k] [expr {$dx1 + 0.145 + ($k + 0.5) * $pitch}] $pad top]
+    }
+    row_add $cell $extent $body $points
+}
+
+# shorted dummy, every terminal on the rail
+proc dummy {cell device w l nf rail} {
+    mos $cell $device $w $l [lrepeat [expr {$nf + 1}] $rail] [lrepeat $nf $rail] $rail
+}
+
+proc alternate {first second nf} {
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$k % 2 ? $second : $first}] }
+    return $cols
+}
+
+proc span {first last} {
+    set list {}
+    for {set k $first} {$k <= $last} {incr k} { lappend list $k }
+    return $list
+}
+
+# Resistor segments side by side, all of one length. A chain is {net segments net
+# segments ... net}: segments in series, joined by m1 between neighbours and by an m2
+# jumper otherwise, with a net at each end and between groups. Unused segments are
+# dummies on GND.
+proc resistors {cell device l nx chains} {
+    set extent [generate $cell $device [list l $l nx $nx viagr 100]]
+    set pitch [expr {[dict get {res_high_po_0p35 0.35 res_high_po_1p41 1.41} $device] + 0.48}]
+    set pad [expr {$l / 2.0 + 1.0}]
+    set points {}
+    set used {}
+    set jumper 0
+    foreach chain $chains {
+        set side bottom
+        set previous {}
+        foreach {net order} $chain {
+            if {$previous ne {}} {
+                lappend points [list $net $previous [expr {$side eq "top" ? $pad : -$pad}] $side]
+            }
+            foreach index $order {
+                set x [expr {($index - ($nx - 1) / 2.0) * $pitch}]
+                set y [expr {$side eq "top" ? $pad : -$pad}]
+                if {$previous eq {}} {
+                    lappend points [list $net $x $y $side]
+                } elseif {abs($x - $previous) < 1.5 * $pitch} {
+                    lappend points [list jump $previous $x $y]
+                } else {
+                    set name $cell.jumper[incr jumper]
+                    lappend points [list $name $previous $y $side] [list $name $x $y $side]
+                }
+                set side [expr {$side eq "top" ? "bottom" : "top"}]
+                set previous $x
+                lappend used $index
+            }
+        }
+    }
+    for {set index 0} {$index < $nx} {incr index} {
+        if {$index in $used} continue
+        set x [expr {($index - ($nx - 1) / 2.0) * $pitch}]
+        lappend points [list GND $x $pad top] [list GND $x -$pad bottom]
+    }
+    row_add $cell $extent GND $points
+}
+
+# row placement: cells, bars, escapes and the channel
+
+proc row_end {} {
+    global rows_y tracks bar_pitch escape_pitch track_pitch cell_gap row_gap
+    set placed {}
+    set row_top $rows_y
+    set x $::rows_x0
+    foreach item $::row_cells {
+        lassign $item cell extent body points
+        lassign $extent ex1 ey1 ex2 ey2 rx1 ry1 rx2 ry2
+
+        # bar levels, one per net and side
+        set levels [dict create top {} bottom {}]
+        foreach point $points {
+            lassign $point net px py side
+            if {$net eq "jump"} continue
+            if {$net ni [dict get $levels $side]} { dict lappend levels $side $net }
+        }
+        set below [expr {0.5 + [llength [dict get $levels bottom]] * $bar_pitch}]
+        set ox [expr {$x - $ex1}]
+        set oy [expr {$rows_y + $below - $ey1}]
+        box values [q $ox]um [q $oy]um [q $ox]um [q $oy]um
+        getcell $cell child 0 0
+
+        # escapes: the ring's own m1 for the body, then a column for each other net
+        set escapes [dict create $body [expr {$ox + $rx2}]]
+        set low [dict create $body [expr {$oy + $ry1}]]
+        set ex [expr {$ox + $ex2 + 0.5}]
+        foreach side {top bottom} {
+            foreach net [dict get $levels $side] {
+                if {[dict exists $escapes $net] || [string match *.jumper* $net]} continue
+                set half [expr {[width_of $net 0.26] / 2.0}]
+                dict set escapes $net [expr {$ex + $half}]
+                set ex [expr {$ex + 2 * $half + $escape_pitch - 0.26}]
+            }
+        }
+
+        # stubs and bars
+        set cell_top [expr {$oy + $ey2}]
+        foreach side {top bottom} {
+            set k 0
+            foreach net [dict get $levels $side] {
+                set y [expr {$side eq "top" ? $oy + $ey2 + 0.5 + $k * $bar_pitch
+                             : $oy + $ey1 - 0.5 - $k * $bar_pitch}]
+                set xs {}
+                foreach point $points {
+                    lassign $point pnet px py pside
+                    if {$pnet ne $net || $pside ne $side} continue
+                    set px [expr {$ox + $px}]
+                    set py [expr {$oy + $py}]
+                    rect m1 [expr {$px - 0.115}] [expr {min($py, $y)}] [expr {$px + 0.115}] [expr {max($py, $y)}]
+                    via 1 $px $y
+                    lappend xs $px
+                }
+                if {[dict exists $escapes $net]} {
+                    set xe [dict get $escapes $net]
+                    lappend xs $xe
+                    via 1 $xe $y
+                    if {[dict get [dict merge [dict create $net $y] $low] $net] >= $y} { dict set low $net $y }
+                }
+                rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$y - 0.15}] \
+                    [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$y + 0.15}]
+                if {$side eq "top"} { set cell_top [expr {max($cell_top, $y + 0.2)}] }
+                incr k
+            }
+        }
+        foreach point $points {
+            lassign $point net x1 x2 y
+            if {$net ne "jump"} continue
+            rect m1 [expr {$ox + min($x1, $x2) - 0.125}] [expr {$oy + $y - 0.15}] \
+                [expr {$ox + max($x1, $x2) + 0.125}] [expr {$oy + $y + 0.15}]
+        }
+
+        dict for {net xe} $escapes {
+            lappend placed [list $net $xe [dict get $low $net] [expr {$net eq $body}]]
+        }
+        set row_top [expr {max($row_top, $cell_top)}]
+        set x [expr {$ex + $cell_gap}]
+    }
+
+    # channel, one m2 track for each net
+    set nets {}
+    foreach escape $placed {
+        if {[lindex $escape 0] ni $nets} { lappend nets [lindex $escape 0] }
+    }
+    set y [expr {$row_top + 0.8}]
+    foreach net $nets {
+        set half [expr {[width_of $net 0.3] / 2.0}]
+        set y [expr {$y + $half}]
+        set xs {}
+        foreach escape $placed {
+            lassign $escape enet ex ey ring
+            if {$enet ne $net} continue
+            set ew [expr {$ring ? 0.13 : [width_of $net 0.26] / 2.0}]
+            rect m1 [expr {$ex - $ew}] $ey [expr {$ex + $ew}] $y
+            via 1 $ex $y
+            lappend xs $ex
+        }
+        lappend tracks [list $net $y $half [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        set y [expr {$y + $half + $track_pitch - 0.3}]
+    }
+    set rows_y [expr {$y + $row_gap}]
+    set ::rows_x1 [expr {max($::rows_x1, $x)}]
+}
+
+# spine: an m1 trunk for each net that spans rows or is a port, tracks run out to it
+proc spine {} {
+    global tracks spine_nets spine_pitch trunks
+    set counts [dict create]
+    foreach track $tracks { dict incr counts [lindex $track 0] }
+    set x [expr {$::rows_x0 - $::gap_width}]
+    set trunks [dict create]
+    dict for {net count} $counts {
+        if {$count < 2 && $net ni $spine_nets} continue
+        set half [expr {[width_of $net 0.3] / 2.0}]
+        set x [expr {$x - $half}]
+        dict set trunks $net $x
+        set x [expr {$x - $half - $spine_pitch + 0.3}]
+    }
+    foreach track $tracks {
+        lassign $track net y half x1 x2
+        if {[dict exists $trunks $net]} {
+            set x1 [dict get $trunks $net]
+            via 1 $x1 $y
+        }
+        rect m2 [expr {$x1 - 0.18}] [expr {$y - $half}] [expr {$x2 + 0.18}] [expr {$y + $half}]
+    }
+    dict for {net xt} $trunks {
+        set half [expr {[width_of $net 0.3] / 2.0}]
+        set ys {}
+        foreach track $tracks {
+            if {[lindex $track 0] eq $net} { lappend ys [lindex $track 1] }
+        }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set y2 [expr {max([tcl::mathfunc::max {*}$ys], $::rows_y) + 0.2}]
+        rect m1 [expr {$xt - $half}] $y1 [expr {$xt + $half}] $y2
+        if {$net in $::ports} {
+            box values [q [expr {$xt - $half}]]um [q [expr {$y2 - 0.5}]]um [q [expr {$xt + $half}]]um [q $y2]um
+            label $net
+            port make
+        }
+    }
+    set ::spine_x0 $x
+}
+
+# nearest track of a net to a height
+proc track_near {net y} {
+    set best {}
+    foreach track $::tracks {
+        if {[lindex $track 0] ne $net} continue
+        if {$best eq {} || abs([lindex $track 1] - $y) < abs([lindex $best 1] - $y)} { set best $track }
+    }
+    return $best
+}
+
+# MIM capacitors over the rows. The top plates are joined by m4 above the array and
+# taken down to the net's track in the gap between spine and rows. The bottom plates
+# are one m3 sheet, fed by via2 from every track of their net that runs beneath.
+proc capacitor {cell w nx ny x y top bottom stack_x} {
+    set extent [generate $cell cap_mim_m3_1 [list w $w l $w nx $nx ny $ny]]
+    lassign $extent ex1 ey1 ex2 ey2
+    set ox [expr {$x - $ex1}]
+    set oy [expr {$y - $ey1}]
+    box values [q $ox]um [q $oy]um [q $ox]um [q $oy]um
+    getcell $cell child 0 0
+    set x1 [expr {$ox + $ex1}]
+    set x2 [expr {$ox + $ex2}]
+    set y1 [expr {$oy + $ey1}]
+    set y2 [expr {$oy + $ey2}]
+
+    # top plates
+    set bar [expr {$y2 + 1.0}]
+    for {set i 0} {$i < $nx} {incr i} {
+        set cx [expr {$x1 + $w / 2.0 + 0.2 + $i * ($w + 3.06)}]
+        rect m4 [expr {$cx - 0.5}] [expr {$y2 - 3.0}] [expr {$cx + 0.5}] [expr {$bar + 0.5}]
+    }
+    set ty [lindex [track_near $top $y1] 1]
+    rect m4 [expr {$stack_x - 0.5}] [expr {$bar - 0.5}] [expr {$cx + 0.5}] [expr {$bar + 0.5}]
+    rect m4 [expr {$stack_x - 0.5}] [expr {$ty - 0.5}] [expr {$stack_x + 0.5}] [expr {$bar + 0.5}]
+    via 2 $stack_x $ty
+    via 3 $stack_x $ty
+
+    # bottom plates
+    rect m3 $x1 $y1 $x2 $y2
+    set count 0
+    foreach track $::tracks {
+        lassign $track net ty half tx1 tx2
+        if {$net ne $bottom || $ty < $y1 + 1 || $ty > $y2 - 1} continue
+        if {[dict exists $::trunks $net]} { set tx1 [dict get $::trunks $net] }
+        for {set vx [expr {max($tx1, $x1) + 1.0}]} {$vx < min($tx2, $x2) - 1.0} {set vx [expr {$vx + 12.0}]} {
+            via 2 $vx $ty
+            incr count
+        }
+    }
+    if {$count == 0} { error "$cell: no $bottom track under the bottom plate" }
+}
+
+# sense mirrors: pass units (W 4, L 0.5) in one orientation, mirror 1 and 2 as 1-2-2-1
+proc sense_rows {} {
+    row_start
+    dummy sense_dummy_left pfet_g5v0d10v5 4 0.5 2 VIN
+    mos sense_units pfet_g5v0d10v5 4 0.5 {sense.D1 VIN sense.D2 VIN sense.D1} [lrepeat 4 GATE] VIN
+    dummy sense_dummy_right pfet_g5v0d10v5 4 0.5 2 VIN
+    mos sense_cascode1 pfet_g5v0d10v5 3 1 [alternate S1 sense.D1 61] [lrepeat 61 sense.CASC] sense.D1
+    mos sense_follower pfet_g5v0d10v5 3 1 {sense.CASC VOUT} {sense.CASC} VOUT
+    mos sense_cascode2 pfet_g5v0d10v5 3 1 [alternate S2 sense.D2 61] [lrepeat 61 sense.CASC] sense.D2
+    dummy sense_bias_dummy_left nfet_g5v0d10v5 2 4 1 GND
+    mos sense_bias nfet_g5v0d10v5 2 4 {IB_SNS GND sense.CASC GND sense.CASC} [lrepeat 4 IB_SNS] GND
+    dummy sense_bias_dummy_right nfet_g5v0d10v5 2 4 1 GND
+    row_end
+}
+
+# gate driver: the 300-unit ceiling in four rows, the bias diode among them
+proc driver_rows {} {
+    row_start
+    mos driver_ceiling1 nfet_g5v0d10v5 2 2 [alternate driver.SRC GND 75] [lrepeat 75 IB_DRV] GND
+    mos driver_off_n nfet_g5v0d10v5 2 0.5 {IB_DRV GND} {OFF} GND
+    row_end
+
+    row_start
+    mos driver_ceiling2 nfet_g5v0d10v5 2 2 [alternate driver.SRC GND 75] [lrepeat 75 IB_DRV] GND
+    dummy driver_bias_dummy_left nfet_g5v0d10v5 2 2 1 GND
+    mos driver_bias nfet_g5v0d10v5 2 2 {IB_DRV GND} {IB_DRV} GND
+    dummy driver_bias_dummy_right nfet_g5v0d10v5 2 2 1 GND
+    row_end
+
+    row_start
+    mos driver_ceiling3 nfet_g5v0d10v5 2 2 [alternate driver.SRC GND 75] [lrepeat 75 IB_DRV] GND
+    mos driver_stage nfet_g5v0d10v5 4 2 [alternate GATE driver.SRC 12] [lrepeat 12 DRIVE] GND
+    row_end
+
+    row_start
+    mos driver_ceiling4 nfet_g5v0d10v5 2 2 [alternate driver.SRC GND 75] [lrepeat 75 IB_DRV] GND
+    dummy driver_diode_dummy_left pfet_g5v0d10v5 4 0.5 2 VIN
+    mos driver_diode pfet_g5v0d10v5 4 0.5 [alternate GATE VIN 5] [lrepeat 5 GATE] VIN
+    dummy driver_diode_dummy_right pfet_g5v0d10v5 4 0.5 2 VIN
+    mos driver_off_p pfet_g5v0d10v5 4 0.5 {GATE VIN} {OFFB} VIN
+    row_end
+}
+
+# error amplifier
+proc ota_rows {} {
+    # tail, bias and the native input pair as P-N-N-P
+    row_start
+    dummy ota_tail_dummy_left nfet_g5v0d10v5 2 2 1 GND
+    mos ota_tail nfet_g5v0d10v5 2 2 [alternate ota.TAIL GND 10] [lrepeat 10 IB_OTA] GND
+    mos ota_bias nfet_g5v0d10v5 2 2 {IB_OTA GND} {IB_OTA} GND
+    dummy ota_tail_dummy_right nfet_g5v0d10v5 2 2 1 GND
+    dummy ota_pair_dummy_left nfet_05v0_nvt 5 2 1 GND
+    mos ota_inp_a nfet_05v0_nvt 5 2 {ota.DP ota.DEGP} {SS} GND
+    mos ota_inn_a nfet_05v0_nvt 5 2 {ota.DN ota.DEGN} {FB} GND
+    mos ota_inn_b nfet_05v0_nvt 5 2 {ota.DEGN ota.DN} {FB} GND
+    mos ota_inp_b nfet_05v0_nvt 5 2 {ota.DEGP ota.DP} {SS} GND
+    dummy ota_pair_dummy_right nfet_05v0_nvt 5 2 1 GND
+    row_end
+
+    # NMOS mirror, mirror and output interleaved in one diffusion
+    set cols GND
+    foreach drain {SD SO2 SO2 SD SD SO2 SO2 SD} { lappend cols ota.$drain GND }
+    row_start
+    dummy ota_nmirror_dummy_left nfet_g5v0d10v5 10 2 1 GND
+    mos ota_nmirror nfet_g5v0d10v5 10 2 $cols [lrepeat 16 ota.NGATE] GND
+    dummy ota_nmirror_dummy_right nfet_g5v0d10v5 10 2 1 GND
+    mos ota_nmirror_cascode nfet_g5v0d10v5 10 2 [alternate ota.NGATE ota.SD 8] [lrepeat 8 ota.NTOP] GND
+    mos ota_out_ncascode nfet_g5v0d10v5 10 2 [alternate DRIVE ota.SO2 8] [lrepeat 8 ota.NTOP] GND
+    row_end
+
+    # PMOS loads and B = 2 mirrors, common centroid about the middle
+    set cols VIN
+    set gates {}
+    foreach drain {SO SM SP SN SO SM SM SO SN SP SM SO} {
+        lappend cols ota.$drain VIN
+        set gate [expr {$drain in {SO SP} ? "ota.GP" : "ota.GN"}]
+        lappend gates $gate $gate
+    }
+    row_start
+    dummy ota_pload_dummy_left pfet_g5v0d10v5 4 2 1 VIN
+    mos ota_pload pfet_g5v0d10v5 4 2 $cols $gates VIN
+    dummy ota_pload_dummy_right pfet_g5v0d10v5 4 2 1 VIN
+    mos ota_out_pcascode pfet_g5v0d10v5 4 1 [alternate DRIVE ota.SO 16] [lrepeat 16 ota.DP] VIN
+    mos ota_cascode_p pfet_g5v0d10v5 4 1 [alternate ota.GP ota.SP 8] [lrepeat 8 ota.DP] VIN
+    mos ota_cascode_n pfet_g5v0d10v5 4 1 [alternate ota.GN ota.SN 8] [lrepeat 8 ota.DN] VIN
+    mos ota_mirror_pcascode pfet_g5v0d10v5 4 1 [alternate ota.NTOP ota.SM 16] [lrepeat 16 ota.DN] VIN
+    row_end
+}
+
+# poly resistors of the OTA and the limiter
+proc resistor_row {} {
+    row_start
+    resistors ota_res_short res_high_po_0p35 14 5 {
+        {ota.DEGP 1 ota.TAIL} {ota.DEGN 2 ota.TAIL} {ota.NTOP 3 ota.NGATE}
+    }
+    resistors ota_res_bias res_high_po_0p35 24 6 {
+        {ota.GP {1 4} ota.DP} {ota.GN {2 3} ota.DN}
+    }
+    resistors ota_res_lag res_high_po_0p35 27 22 [list [list DRIVE [span 1 20] ota.LAG]]
+    # R_F is two R_S segments on either side of R_S
+    resistors limiter_res_sense res_high_po_1p41 12.95 5 {
+        {S2 {1 3} GND} {S1 2 GND}
+    }
+    # fold level string 22 : 27 : 22 segments of one length, tapped at LEVEL and TAP
+    resistors limiter_res_level res_high_po_0p35 24.125 73 [list [list \
+        VOUT [span 1 22] limiter.LEVEL [span 23 49] limiter.TAP [span 50 71] GND]]
+    row_end
+}
+
+# limiter
+proc limiter_rows {} {
+    row_start
+    dummy limiter_bias_dummy_left nfet_g5v0d10v5 2 4 1 GND
+    mos limiter_bias nfet_g5v0d10v5 2 4 {IB_LIM GND limiter.PBIAS} {IB_LIM IB_LIM} GND
+    dummy limiter_bias_dummy_right nfet_g5v0d10v5 2 4 1 GND
+    foreach n {1 2} g {CAPG FOLDG} {
+        dummy limiter_mirror${n}_dummy_left nfet_g5v0d10v5 4 2 1 GND
+        mos limiter_mirror$n nfet_g5v0d10v5 4 2 \
+            [list GND limiter.IDLE$n GND limiter.LIMIT$n GND limiter.$g GND] \
+            [concat [lrepeat 2 limiter.IDLE$n] [lrepeat 4 limiter.LIMIT$n]] GND
+        dummy limiter_mirror${n}_dummy_right nfet_g5v0d10v5 4 2 1 GND
+    }
+    row_end
+
+    set cols {}
+    foreach drain {TAP VIN TAIL1 VIN TAIL2 VIN PBIAS VIN CAPG VIN FOLDG VIN PBIAS VIN TAIL2 VIN TAIL1 VIN} {
+        lappend cols [expr {$drain eq "VIN" ? "VIN" : "limiter.$drain"}]
+    }
+    row_start
+    dummy limiter_pbias_dummy_left pfet_g5v0d10v5 2 4 1 VIN
+    mos limiter_pbias pfet_g5v0d10v5 2 4 $cols [lrepeat 17 limiter.PBIAS] VIN
+    dummy limiter_pbias_dummy_right pfet_g5v0d10v5 2 4 1 VIN
+    # comparator pairs as A-B-B-A, each in a well tied to its tail
+    foreach n {1 2} sense {S1 S2} ref {VTH limiter.LEVEL} {
+        set tail limiter.TAIL$n
+        dummy limiter_pair${n}_dummy_left pfet_g5v0d10v5 4 2 1 $tail
+        mos limiter_pair$n pfet_g5v0d10v5 4 2 \
+            [list limiter.IDLE$n $tail limiter.LIMIT$n $tail limiter.IDLE$n] \
+            [list $sense $ref $ref $sense] $tail
+        dummy limiter_pair${n}_dummy_right pfet_g5v0d10v5 4 2 1 $tail
+    }
+    row_end
+
+    # output devices, cap and fold outputs interleaved
+    set cols VIN
+    set gates {}
+    foreach g {CAPG FOLDG FOLDG CAPG CAPG FOLDG FOLDG CAPG CAPG FOLDG} {
+        lappend cols LIMIT VIN
+        lappend gates limiter.$g limiter.$g
+    }
+    row_start
+    dummy limiter_out_dummy_left pfet_g5v0d10v5 4 0.5 2 VIN
+    mos limiter_out pfet_g5v0d10v5 4 0.5 $cols $gates VIN
+    dummy limiter_out_dummy_right pfet_g5v0d10v5 4 0.5 2 VIN
+    row_end
+}
+
+# assembly
+
+load ldo_core
+set rows_x0 0.0
+set rows_x1 0.0
+set rows_y 0.0
+set gap_width 12.0
+set tracks {}
+
+sense_rows
+driver_rows
+ota_rows
+resistor_row
+# the limiter rows clear the lag capacitor, their own capacitors sit over them
+set lag_columns 8
+set lag_rows 7
+set rows_y [expr {max($rows_y, $lag_rows * 33.06 + 3.0)}]
+set limiter_y0 $rows_y
+limiter_rows
+spine
+
+capacitor ota_lag_cap 30 $lag_columns $lag_rows [expr {$rows_x0 + 1.0}] 1.0 ota.LAG GND -3.0
+capacitor limiter_cap_comp 35 1 1 [expr {$rows_x0 + 1.0}] [expr {$limiter_y0 + 1.0}] VIN limiter.CAPG -6.0
+capacitor limiter_fold_comp 35 1 1 [expr {$rows_x0 + 40.0}] [expr {$limiter_y0 + 1.0}] VIN limiter.FOLDG -8.0
+
+select top cell
+puts "ldo_core extent [box values]"
+file mkdir $out_dir
+gds write $out_dir/ldo_core.gds
+quit -noprompt
