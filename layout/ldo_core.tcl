@@ -340,6 +340,7 @@ proc capacitor {cell w nx ny x y top bottom stack_x} {
     rect m4 [expr {$stack_x - 0.5}] [expr {$ty - 0.5}] [expr {$stack_x + 0.5}] [expr {$bar + 0.5}]
     via 2 $stack_x $ty
     via 3 $stack_x $ty
+    rect m3 [expr {$stack_x - 0.4}] [expr {$ty - 0.4}] [expr {$stack_x + 0.4}] [expr {$ty + 0.4}]
 
     # bottom plates
     rect m3 $x1 $y1 $x2 $y2
@@ -348,7 +349,10 @@ proc capacitor {cell w nx ny x y top bottom stack_x} {
         lassign $track net ty half tx1 tx2
         if {$net ne $bottom || $ty < $y1 + 1 || $ty > $y2 - 1} continue
         if {[dict exists $::trunks $net]} { set tx1 [dict get $::trunks $net] }
-        for {set vx [expr {max($tx1, $x1) + 1.0}]} {$vx < min($tx2, $x2) - 1.0} {set vx [expr {$vx + 12.0}]} {
+        # via2 must clear the MIM layer, so it goes in the gap right of each column
+        for {set i 0} {$i < $nx} {incr i} {
+            set vx [expr {$x1 + 0.2 + $w + 0.55 + $i * ($w + 3.06)}]
+            if {$vx < $tx1 || $vx > $tx2} continue
             via 2 $vx $ty
             incr count
         }
