@@ -42,7 +42,9 @@ xoutn SO2 NGATE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23
 xoutnc OUT NTOP SO2 GND sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * lag network
-* 540 kOhm sets the mid-band gain near 42, 100 pF puts its zero near 3 kHz
+* 540 kOhm sets the mid-band gain near 42. 200 pF puts its zero near 1.5 kHz, so
+* that the crossover at no load (about 3.5 kHz at ff_cold) is clear of the lag's
+* phase dip. With 100 pF the zero sat near 3 kHz and cost about 15 degrees there.
 xrlag OUT LAG GND sky130_fd_pr__res_high_po_0p35 l=540
-xclag LAG GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=56 m=56
+xclag LAG GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=112 m=112
 .ends ota
