@@ -532,7 +532,7 @@ ota_rows
 resistor_row
 # the limiter rows clear the lag capacitor, their own capacitors sit over them
 set lag_columns 8
-set lag_rows 7
+set lag_rows 14
 set rows_y [expr {max($rows_y, $lag_rows * 33.06 + 3.0)}]
 set limiter_y0 $rows_y
 limiter_rows
