@@ -1,5 +1,5 @@
 * ldo_core: error amplifier, gate driver, current limiter and sense mirrors (the drawn core)
-.subckt ldo_core VIN GND VOUT FB SS GATE LIMIT VTH IB_OTA IB_DRV IB_LIM IB_SNS OFF OFFB
+.subckt ldo_core VIN GND VOUT FB SS GATE LIMIT VTH IB_OTA IB_DRV IB_LIM IB_SNS OFF OFFB BLANK
 
 * error amplifier: soft-start reference against FB
 xota VIN GND SS FB DRIVE IB_OTA ota
@@ -11,6 +11,6 @@ xdriver VIN GND DRIVE GATE IB_DRV OFF OFFB driver
 xsense VIN GND GATE VOUT S1 S2 IB_SNS sense
 
 * two-mirror foldback limiter, sources into GATE through LIMIT
-xlimiter VIN GND VOUT S1 S2 VTH LIMIT IB_LIM limiter
+xlimiter VIN GND VOUT S1 S2 VTH LIMIT IB_LIM BLANK limiter
 
 .ends ldo_core

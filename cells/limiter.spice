@@ -1,5 +1,5 @@
 * limiter: two-mirror foldback current limit
-.subckt limiter VIN GND VOUT S1 S2 VTH GATE IB
+.subckt limiter VIN GND VOUT S1 S2 VTH GATE IB BLANK
 
 * bias
 * long diode for the 1 uA bias
@@ -42,6 +42,16 @@ xcapref LIMIT1 VTH TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32
 xidle1 IDLE1 IDLE1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlimit1 LIMIT1 LIMIT1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpulldown1 CAPG LIMIT1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* fold blanking
+* BLANK is high from OFF until the soft-start is done or its timer runs out. xblank grounds
+* the fold comparator's tail, so only the cap limits during a start. xhold keeps TAP on a
+* driven path while the bias starts, because the offset source's gate edge kicked it about
+* 2 mV below ground through the resistors alone.
+* minimum size, sinks the 1 uA tail
+xblank TAIL2 BLANK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum size, sinks the 0.25 uA offset
+xhold TAP BLANK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fold comparator
 * same sizes as the cap comparator
