@@ -16,7 +16,7 @@ set track_pitch 0.6
 set cell_gap 1.6
 set row_gap 1.5
 set spine_pitch 0.8
-set ports {VIN GND VOUT FB SS GATE LIMIT VTH IB_OTA IB_DRV IB_LIM IB_SNS OFF OFFB}
+set ports {VIN GND VOUT FB SS GATE LIMIT VTH IB_OTA IB_DRV IB_LIM IB_SNS OFF OFFB BLANK}
 set wide {VIN 1.2 GND 1.2 GATE 0.6 LIMIT 0.6}
 set spine_nets [concat $ports ota.LAG limiter.CAPG limiter.FOLDG]
 
@@ -475,6 +475,7 @@ proc limiter_rows {} {
     dummy limiter_bias_dummy_left nfet_g5v0d10v5 2 4 1 GND
     mos limiter_bias nfet_g5v0d10v5 2 4 {IB_LIM GND limiter.PBIAS} {IB_LIM IB_LIM} GND
     dummy limiter_bias_dummy_right nfet_g5v0d10v5 2 4 1 GND
+    mos limiter_blank nfet_g5v0d10v5 1 0.5 {limiter.TAIL2 GND limiter.TAP} {BLANK BLANK} GND
     foreach n {1 2} g {CAPG FOLDG} {
         dummy limiter_mirror${n}_dummy_left nfet_g5v0d10v5 4 2 1 GND
         mos limiter_mirror$n nfet_g5v0d10v5 4 2 \
