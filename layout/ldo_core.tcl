@@ -25,7 +25,8 @@ set spine_nets [concat $ports ota.LAG limiter.CAPG limiter.FOLDG]
 proc q {v} { expr {round($v * 200.0) / 200.0} }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    box values [q [expr {min($x1, $x2)}]]um [q [expr {min($y1, $y2)}]]um \
+        [q [expr {max($x1, $x2)}]]um [q [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -360,9 +361,10 @@ proc capacitor {cell w nx ny x y top bottom stack_x} {
     if {$count == 0} { error "$cell: no $bottom track under the bottom plate" }
 }
 
+# Each block adds its cells to the open row; the assembly at the end groups them into rows.
+
 # sense mirrors: pass units (W 4, L 0.5) in one orientation, mirror 1 and 2 as 1-2-2-1
-proc sense_rows {} {
-    row_start
+proc sense_cells {} {
     dummy sense_dummy_left pfet_g5v0d10v5 4 0.5 2 VIN
     mos sense_units pfet_g5v0d10v5 4 0.5 {sense.D1 VIN sense.D2 VIN sense.D1} [lrepeat 4 GATE] VIN
     dummy sense_dummy_right pfet_g5v0d10v5 4 0.5 2 VIN
@@ -372,86 +374,80 @@ proc sense_rows {} {
     dummy sense_bias_dummy_left nfet_g5v0d10v5 2 4 1 GND
     mos sense_bias nfet_g5v0d10v5 2 4 {IB_SNS GND sense.CASC GND sense.CASC} [lrepeat 4 IB_SNS] GND
     dummy sense_bias_dummy_right nfet_g5v0d10v5 2 4 1 GND
-    row_end
 }
 
-# gate driver: the 300-unit ceiling in four rows, the bias diode among them
-proc driver_rows {} {
-    row_start
-    mos driver_ceiling1 nfet_g5v0d10v5 2 2 [alternate driver.SRC GND 75] [lrepeat 75 IB_DRV] GND
-    mos driver_off_n nfet_g5v0d10v5 2 0.5 {IB_DRV GND} {OFF} GND
-    row_end
-
-    row_start
-    mos driver_ceiling2 nfet_g5v0d10v5 2 2 [alternate driver.SRC GND 75] [lrepeat 75 IB_DRV] GND
-    dummy driver_bias_dummy_left nfet_g5v0d10v5 2 2 1 GND
-    mos driver_bias nfet_g5v0d10v5 2 2 {IB_DRV GND} {IB_DRV} GND
-    dummy driver_bias_dummy_right nfet_g5v0d10v5 2 2 1 GND
-    row_end
-
-    row_start
-    mos driver_ceiling3 nfet_g5v0d10v5 2 2 [alternate driver.SRC GND 75] [lrepeat 75 IB_DRV] GND
-    mos driver_stage nfet_g5v0d10v5 4 2 [alternate GATE driver.SRC 12] [lrepeat 12 DRIVE] GND
-    row_end
-
-    row_start
-    mos driver_ceiling4 nfet_g5v0d10v5 2 2 [alternate driver.SRC GND 75] [lrepeat 75 IB_DRV] GND
-    dummy driver_diode_dummy_left pfet_g5v0d10v5 4 0.5 2 VIN
-    mos driver_diode pfet_g5v0d10v5 4 0.5 [alternate GATE VIN 5] [lrepeat 5 GATE] VIN
-    dummy driver_diode_dummy_right pfet_g5v0d10v5 4 0.5 2 VIN
-    mos driver_off_p pfet_g5v0d10v5 4 0.5 {GATE VIN} {OFFB} VIN
-    row_end
+# gate driver: the 300-unit ceiling in four parts, each with its neighbours
+proc driver_cells {part} {
+    mos driver_ceiling$part nfet_g5v0d10v5 2 2 [alternate driver.SRC GND 75] [lrepeat 75 IB_DRV] GND
+    switch $part {
+        1 {
+            mos driver_off_n nfet_g5v0d10v5 2 0.5 {IB_DRV GND} {OFF} GND
+        }
+        2 {
+            dummy driver_bias_dummy_left nfet_g5v0d10v5 2 2 1 GND
+            mos driver_bias nfet_g5v0d10v5 2 2 {IB_DRV GND} {IB_DRV} GND
+            dummy driver_bias_dummy_right nfet_g5v0d10v5 2 2 1 GND
+        }
+        3 {
+            mos driver_stage nfet_g5v0d10v5 4 2 [alternate GATE driver.SRC 12] [lrepeat 12 DRIVE] GND
+        }
+        4 {
+            dummy driver_diode_dummy_left pfet_g5v0d10v5 4 0.5 2 VIN
+            mos driver_diode pfet_g5v0d10v5 4 0.5 [alternate GATE VIN 5] [lrepeat 5 GATE] VIN
+            dummy driver_diode_dummy_right pfet_g5v0d10v5 4 0.5 2 VIN
+            mos driver_off_p pfet_g5v0d10v5 4 0.5 {GATE VIN} {OFFB} VIN
+        }
+    }
 }
 
 # error amplifier
-proc ota_rows {} {
-    # tail, bias and the native input pair as P-N-N-P
-    row_start
-    dummy ota_tail_dummy_left nfet_g5v0d10v5 2 2 1 GND
-    mos ota_tail nfet_g5v0d10v5 2 2 [alternate ota.TAIL GND 10] [lrepeat 10 IB_OTA] GND
-    mos ota_bias nfet_g5v0d10v5 2 2 {IB_OTA GND} {IB_OTA} GND
-    dummy ota_tail_dummy_right nfet_g5v0d10v5 2 2 1 GND
-    dummy ota_pair_dummy_left nfet_05v0_nvt 5 2 1 GND
-    mos ota_inp_a nfet_05v0_nvt 5 2 {ota.DP ota.DEGP} {SS} GND
-    mos ota_inn_a nfet_05v0_nvt 5 2 {ota.DN ota.DEGN} {FB} GND
-    mos ota_inn_b nfet_05v0_nvt 5 2 {ota.DEGN ota.DN} {FB} GND
-    mos ota_inp_b nfet_05v0_nvt 5 2 {ota.DEGP ota.DP} {SS} GND
-    dummy ota_pair_dummy_right nfet_05v0_nvt 5 2 1 GND
-    row_end
-
-    # NMOS mirror, mirror and output interleaved in one diffusion
-    set cols GND
-    foreach drain {SD SO2 SO2 SD SD SO2 SO2 SD} { lappend cols ota.$drain GND }
-    row_start
-    dummy ota_nmirror_dummy_left nfet_g5v0d10v5 10 2 1 GND
-    mos ota_nmirror nfet_g5v0d10v5 10 2 $cols [lrepeat 16 ota.NGATE] GND
-    dummy ota_nmirror_dummy_right nfet_g5v0d10v5 10 2 1 GND
-    mos ota_nmirror_cascode nfet_g5v0d10v5 10 2 [alternate ota.NGATE ota.SD 8] [lrepeat 8 ota.NTOP] GND
-    mos ota_out_ncascode nfet_g5v0d10v5 10 2 [alternate DRIVE ota.SO2 8] [lrepeat 8 ota.NTOP] GND
-    row_end
-
-    # PMOS loads and B = 2 mirrors, common centroid about the middle
-    set cols VIN
-    set gates {}
-    foreach drain {SO SM SP SN SO SM SM SO SN SP SM SO} {
-        lappend cols ota.$drain VIN
-        set gate [expr {$drain in {SO SP} ? "ota.GP" : "ota.GN"}]
-        lappend gates $gate $gate
+proc ota_cells {part} {
+    switch $part {
+        input {
+            # tail, bias and the native input pair as P-N-N-P
+            dummy ota_tail_dummy_left nfet_g5v0d10v5 2 2 1 GND
+            mos ota_tail nfet_g5v0d10v5 2 2 [alternate ota.TAIL GND 10] [lrepeat 10 IB_OTA] GND
+            mos ota_bias nfet_g5v0d10v5 2 2 {IB_OTA GND} {IB_OTA} GND
+            dummy ota_tail_dummy_right nfet_g5v0d10v5 2 2 1 GND
+            dummy ota_pair_dummy_left nfet_05v0_nvt 5 2 1 GND
+            mos ota_inp_a nfet_05v0_nvt 5 2 {ota.DP ota.DEGP} {SS} GND
+            mos ota_inn_a nfet_05v0_nvt 5 2 {ota.DN ota.DEGN} {FB} GND
+            mos ota_inn_b nfet_05v0_nvt 5 2 {ota.DEGN ota.DN} {FB} GND
+            mos ota_inp_b nfet_05v0_nvt 5 2 {ota.DEGP ota.DP} {SS} GND
+            dummy ota_pair_dummy_right nfet_05v0_nvt 5 2 1 GND
+        }
+        nmos {
+            # NMOS mirror, mirror and output interleaved in one diffusion
+            set cols GND
+            foreach drain {SD SO2 SO2 SD SD SO2 SO2 SD} { lappend cols ota.$drain GND }
+            dummy ota_nmirror_dummy_left nfet_g5v0d10v5 10 2 1 GND
+            mos ota_nmirror nfet_g5v0d10v5 10 2 $cols [lrepeat 16 ota.NGATE] GND
+            dummy ota_nmirror_dummy_right nfet_g5v0d10v5 10 2 1 GND
+            mos ota_nmirror_cascode nfet_g5v0d10v5 10 2 [alternate ota.NGATE ota.SD 8] [lrepeat 8 ota.NTOP] GND
+            mos ota_out_ncascode nfet_g5v0d10v5 10 2 [alternate DRIVE ota.SO2 8] [lrepeat 8 ota.NTOP] GND
+        }
+        pmos {
+            # PMOS loads and B = 2 mirrors, common centroid about the middle
+            set cols VIN
+            set gates {}
+            foreach drain {SO SM SP SN SO SM SM SO SN SP SM SO} {
+                lappend cols ota.$drain VIN
+                set gate [expr {$drain in {SO SP} ? "ota.GP" : "ota.GN"}]
+                lappend gates $gate $gate
+            }
+            dummy ota_pload_dummy_left pfet_g5v0d10v5 4 2 1 VIN
+            mos ota_pload pfet_g5v0d10v5 4 2 $cols $gates VIN
+            dummy ota_pload_dummy_right pfet_g5v0d10v5 4 2 1 VIN
+            mos ota_out_pcascode pfet_g5v0d10v5 4 1 [alternate DRIVE ota.SO 16] [lrepeat 16 ota.DP] VIN
+            mos ota_cascode_p pfet_g5v0d10v5 4 1 [alternate ota.GP ota.SP 8] [lrepeat 8 ota.DP] VIN
+            mos ota_cascode_n pfet_g5v0d10v5 4 1 [alternate ota.GN ota.SN 8] [lrepeat 8 ota.DN] VIN
+            mos ota_mirror_pcascode pfet_g5v0d10v5 4 1 [alternate ota.NTOP ota.SM 16] [lrepeat 16 ota.DN] VIN
+        }
     }
-    row_start
-    dummy ota_pload_dummy_left pfet_g5v0d10v5 4 2 1 VIN
-    mos ota_pload pfet_g5v0d10v5 4 2 $cols $gates VIN
-    dummy ota_pload_dummy_right pfet_g5v0d10v5 4 2 1 VIN
-    mos ota_out_pcascode pfet_g5v0d10v5 4 1 [alternate DRIVE ota.SO 16] [lrepeat 16 ota.DP] VIN
-    mos ota_cascode_p pfet_g5v0d10v5 4 1 [alternate ota.GP ota.SP 8] [lrepeat 8 ota.DP] VIN
-    mos ota_cascode_n pfet_g5v0d10v5 4 1 [alternate ota.GN ota.SN 8] [lrepeat 8 ota.DN] VIN
-    mos ota_mirror_pcascode pfet_g5v0d10v5 4 1 [alternate ota.NTOP ota.SM 16] [lrepeat 16 ota.DN] VIN
-    row_end
 }
 
 # poly resistors of the OTA and the limiter
-proc resistor_row {} {
-    row_start
+proc resistor_cells {} {
     resistors ota_res_short res_high_po_0p35 14 5 {
         {ota.DEGP 1 ota.TAIL} {ota.DEGN 2 ota.TAIL} {ota.NTOP 3 ota.NGATE}
     }
@@ -466,56 +462,66 @@ proc resistor_row {} {
     # fold level string 22 : 27 : 22 segments of one length, tapped at LEVEL and TAP
     resistors limiter_res_level res_high_po_0p35 24.125 73 [list [list \
         VOUT [span 1 22] limiter.LEVEL [span 23 49] limiter.TAP [span 50 71] GND]]
-    row_end
 }
 
 # limiter
-proc limiter_rows {} {
-    row_start
-    dummy limiter_bias_dummy_left nfet_g5v0d10v5 2 4 1 GND
-    mos limiter_bias nfet_g5v0d10v5 2 4 {IB_LIM GND limiter.PBIAS} {IB_LIM IB_LIM} GND
-    dummy limiter_bias_dummy_right nfet_g5v0d10v5 2 4 1 GND
-    mos limiter_blank nfet_g5v0d10v5 1 0.5 {limiter.TAIL2 GND limiter.TAP} {BLANK BLANK} GND
-    foreach n {1 2} g {CAPG FOLDG} {
-        dummy limiter_mirror${n}_dummy_left nfet_g5v0d10v5 4 2 1 GND
-        mos limiter_mirror$n nfet_g5v0d10v5 4 2 \
-            [list GND limiter.IDLE$n GND limiter.LIMIT$n GND limiter.$g GND] \
-            [concat [lrepeat 2 limiter.IDLE$n] [lrepeat 4 limiter.LIMIT$n]] GND
-        dummy limiter_mirror${n}_dummy_right nfet_g5v0d10v5 4 2 1 GND
+proc limiter_cells {part} {
+    switch $part {
+        nmos {
+            dummy limiter_bias_dummy_left nfet_g5v0d10v5 2 4 1 GND
+            mos limiter_bias nfet_g5v0d10v5 2 4 {IB_LIM GND limiter.PBIAS} {IB_LIM IB_LIM} GND
+            dummy limiter_bias_dummy_right nfet_g5v0d10v5 2 4 1 GND
+            mos limiter_blank nfet_g5v0d10v5 1 0.5 {limiter.TAIL2 GND limiter.TAP} {BLANK BLANK} GND
+            foreach n {1 2} g {CAPG FOLDG} {
+                dummy limiter_mirror${n}_dummy_left nfet_g5v0d10v5 4 2 1 GND
+                mos limiter_mirror$n nfet_g5v0d10v5 4 2 \
+                    [list GND limiter.IDLE$n GND limiter.LIMIT$n GND limiter.$g GND] \
+                    [concat [lrepeat 2 limiter.IDLE$n] [lrepeat 4 limiter.LIMIT$n]] GND
+                dummy limiter_mirror${n}_dummy_right nfet_g5v0d10v5 4 2 1 GND
+            }
+        }
+        pmos {
+            set cols {}
+            foreach drain {TAP VIN TAIL1 VIN TAIL2 VIN PBIAS VIN CAPG VIN FOLDG VIN PBIAS VIN TAIL2 VIN TAIL1 VIN} {
+                lappend cols [expr {$drain eq "VIN" ? "VIN" : "limiter.$drain"}]
+            }
+            dummy limiter_pbias_dummy_left pfet_g5v0d10v5 2 4 1 VIN
+            mos limiter_pbias pfet_g5v0d10v5 2 4 $cols [lrepeat 17 limiter.PBIAS] VIN
+            dummy limiter_pbias_dummy_right pfet_g5v0d10v5 2 4 1 VIN
+            # comparator pairs as A-B-B-A, each in a well tied to its tail
+            foreach n {1 2} sense {S1 S2} ref {VTH limiter.LEVEL} {
+                set tail limiter.TAIL$n
+                dummy limiter_pair${n}_dummy_left pfet_g5v0d10v5 4 2 1 $tail
+                mos limiter_pair$n pfet_g5v0d10v5 4 2 \
+                    [list limiter.IDLE$n $tail limiter.LIMIT$n $tail limiter.IDLE$n] \
+                    [list $sense $ref $ref $sense] $tail
+                dummy limiter_pair${n}_dummy_right pfet_g5v0d10v5 4 2 1 $tail
+            }
+        }
+        output {
+            # output devices, cap and fold outputs interleaved
+            set cols VIN
+            set gates {}
+            foreach g {CAPG FOLDG FOLDG CAPG CAPG FOLDG FOLDG CAPG CAPG FOLDG} {
+                lappend cols LIMIT VIN
+                lappend gates limiter.$g limiter.$g
+            }
+            dummy limiter_out_dummy_left pfet_g5v0d10v5 4 0.5 2 VIN
+            mos limiter_out pfet_g5v0d10v5 4 0.5 $cols $gates VIN
+            dummy limiter_out_dummy_right pfet_g5v0d10v5 4 0.5 2 VIN
+        }
     }
-    row_end
+}
 
-    set cols {}
-    foreach drain {TAP VIN TAIL1 VIN TAIL2 VIN PBIAS VIN CAPG VIN FOLDG VIN PBIAS VIN TAIL2 VIN TAIL1 VIN} {
-        lappend cols [expr {$drain eq "VIN" ? "VIN" : "limiter.$drain"}]
+# tracks that run on to the capacitors at the right
+proc extend_tracks {nets x} {
+    set extended {}
+    foreach track $::tracks {
+        lassign $track net y half x1 x2
+        if {$net in $nets} { set x2 [expr {max($x2, $x)}] }
+        lappend extended [list $net $y $half $x1 $x2]
     }
-    row_start
-    dummy limiter_pbias_dummy_left pfet_g5v0d10v5 2 4 1 VIN
-    mos limiter_pbias pfet_g5v0d10v5 2 4 $cols [lrepeat 17 limiter.PBIAS] VIN
-    dummy limiter_pbias_dummy_right pfet_g5v0d10v5 2 4 1 VIN
-    # comparator pairs as A-B-B-A, each in a well tied to its tail
-    foreach n {1 2} sense {S1 S2} ref {VTH limiter.LEVEL} {
-        set tail limiter.TAIL$n
-        dummy limiter_pair${n}_dummy_left pfet_g5v0d10v5 4 2 1 $tail
-        mos limiter_pair$n pfet_g5v0d10v5 4 2 \
-            [list limiter.IDLE$n $tail limiter.LIMIT$n $tail limiter.IDLE$n] \
-            [list $sense $ref $ref $sense] $tail
-        dummy limiter_pair${n}_dummy_right pfet_g5v0d10v5 4 2 1 $tail
-    }
-    row_end
-
-    # output devices, cap and fold outputs interleaved
-    set cols VIN
-    set gates {}
-    foreach g {CAPG FOLDG FOLDG CAPG CAPG FOLDG FOLDG CAPG CAPG FOLDG} {
-        lappend cols LIMIT VIN
-        lappend gates limiter.$g limiter.$g
-    }
-    row_start
-    dummy limiter_out_dummy_left pfet_g5v0d10v5 4 0.5 2 VIN
-    mos limiter_out pfet_g5v0d10v5 4 0.5 $cols $gates VIN
-    dummy limiter_out_dummy_right pfet_g5v0d10v5 4 0.5 2 VIN
-    row_end
+    set ::tracks $extended
 }
 
 # assembly
@@ -527,21 +533,27 @@ set rows_y 0.0
 set gap_width 12.0
 set tracks {}
 
-sense_rows
-driver_rows
-ota_rows
-resistor_row
-# the limiter rows clear the lag capacitor, their own capacitors sit over them
-set lag_columns 8
-set lag_rows 14
-set rows_y [expr {max($rows_y, $lag_rows * 33.06 + 3.0)}]
-set limiter_y0 $rows_y
-limiter_rows
+# rows, bottom up, all under the lag capacitor
+row_start; sense_cells; driver_cells 1; row_end
+row_start; driver_cells 2; driver_cells 3; row_end
+row_start; driver_cells 4; ota_cells input; ota_cells nmos; row_end
+row_start; ota_cells pmos; resistor_cells; limiter_cells nmos; row_end
+row_start; limiter_cells pmos; limiter_cells output; row_end
+
+# The compensation capacitors sit right of the lag capacitor, over tracks of their
+# bottom plates, and share one VIN stack beyond them.
+set lag_columns 14
+set lag_rows 8
+set comp_x [expr {$rows_x0 + 1.0 + $lag_columns * 33.06 + 2.0}]
+set stack_x [expr {$comp_x + 2 * 38.0 + 1.5}]
+extend_tracks {VIN limiter.CAPG limiter.FOLDG} [expr {$stack_x + 1.0}]
 spine
 
 capacitor ota_lag_cap 30 $lag_columns $lag_rows [expr {$rows_x0 + 1.0}] 1.0 ota.LAG GND -3.0
-capacitor limiter_cap_comp 35 1 1 [expr {$rows_x0 + 1.0}] [expr {$limiter_y0 + 1.0}] VIN limiter.CAPG -6.0
-capacitor limiter_fold_comp 35 1 1 [expr {$rows_x0 + 40.0}] [expr {$limiter_y0 + 1.0}] VIN limiter.FOLDG -8.0
+set comp_y [expr {([lindex [track_near limiter.CAPG $rows_y] 1] + [lindex [track_near limiter.FOLDG $rows_y] 1]) / 2.0 - 17.5}]
+foreach net {CAPG FOLDG} x [list $comp_x [expr {$comp_x + 38.0}]] {
+    capacitor limiter_${net}_cap 35 1 1 $x $comp_y VIN limiter.$net $stack_x
+}
 
 select top cell
 puts "ldo_core extent [box values]"
