@@ -17,7 +17,7 @@ set cell_gap 1.6
 set row_gap 1.5
 set spine_pitch 0.8
 set ports {VIN GND VOUT FB SS GATE LIMIT VTH IB_OTA IB_DRV IB_LIM IB_SNS OFF OFFB BLANK}
-set wide {VIN 1.2 GND 1.2 GATE 0.6 LIMIT 0.6}
+set wide {VIN 1.2 GND 1.2 GATE 0.6 LIMIT 0.6 driver.SRC 0.6}
 set spine_nets [concat $ports ota.LAG limiter.CAPG limiter.FOLDG]
 
 # geometry helpers
@@ -72,8 +72,9 @@ proc layer_box {cell layer} {
 
 # device descriptions
 
-# A point is {net x y side}: a contact on the cell's own m1 that is carried to the bar
-# zone above (top) or below (bottom) the cell. {jump x1 x2 y} joins two resistor pads.
+# A cell is listed with its extent, body net and points. A point is {net x y side}, a
+# contact on the cell's own m1 that is carried to the bar zone above (top) or below
+# (bottom) the cell, or {jump x1 x2 y}, an m1 link between two resistor pads.
 proc row_start {} {
     set ::row_cells {}
 }
@@ -88,11 +89,13 @@ proc mos {cell device w l cols gates body} {
     set extent [generate $cell $device [list w $w l $l nf $nf botc 0 viagr 100]]
     set pmos [string match pfet* $device]
     lassign [layer_box $cell [expr {$pmos ? "mvpdiff" : "mvndiff"}]] dx1 dy1 dx2 dy2
+
+    # column pitch and gate pad height of the kit's 5 V generators
     set pitch [expr {$l + 0.29}]
     set pad [expr {$dy2 + ($pmos ? 0.32 : 0.275)}]
     set points {}
     for {set k 0} {$k <= $nf} {incr k} {
-        lappend points [list [lindex $cols $k] [expr {$dx1 + 0.145 + $k * $pitch}] 0.0 bottom]
+        lappend points [list [lindex $cols $k] [expr {$dx1 + 0.145 + $k * $pitch}] [expr {($dy1 + $dy2) / 2.0}] bottom]
     }
     for {set k 0} {$k < $nf} {incr k} {
         lappend points [list [lindex $gates $k] [expr {$dx1 + 0.145 + ($k + 0.5) * $pitch}] $pad top]
@@ -123,6 +126,8 @@ proc span {first last} {
 # dummies on GND.
 proc resistors {cell device l nx chains} {
     set extent [generate $cell $device [list l $l nx $nx viagr 100]]
+
+    # segment pitch and end pad height of the kit's generator
     set pitch [expr {[dict get {res_high_po_0p35 0.35 res_high_po_1p41 1.41} $device] + 0.48}]
     set pad [expr {$l / 2.0 + 1.0}]
     set points {}
@@ -218,7 +223,7 @@ proc row_end {} {
                     set xe [dict get $escapes $net]
                     lappend xs $xe
                     via 1 $xe $y
-                    if {[dict get [dict merge [dict create $net $y] $low] $net] >= $y} { dict set low $net $y }
+                    if {![dict exists $low $net] || [dict get $low $net] > $y} { dict set low $net $y }
                 }
                 rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$y - 0.15}] \
                     [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$y + 0.15}]
@@ -262,7 +267,6 @@ proc row_end {} {
         set y [expr {$y + $half + $track_pitch - 0.3}]
     }
     set rows_y [expr {$y + $row_gap}]
-    set ::rows_x1 [expr {max($::rows_x1, $x)}]
 }
 
 # spine: an m1 trunk for each net that spans rows or is a port, tracks run out to it
@@ -302,7 +306,6 @@ proc spine {} {
             port make
         }
     }
-    set ::spine_x0 $x
 }
 
 # nearest track of a net to a height
@@ -315,9 +318,9 @@ proc track_near {net y} {
     return $best
 }
 
-# MIM capacitors over the rows. The top plates are joined by m4 above the array and
-# taken down to the net's track in the gap between spine and rows. The bottom plates
-# are one m3 sheet, fed by via2 from every track of their net that runs beneath.
+# MIM capacitor arrays. The top plates are joined by m4 above the array and taken down
+# to a track of their net at stack_x. The bottom plates are one m3 sheet, fed by via2
+# from every track of their net that runs beneath. Units sit on a pitch of w + 3.06.
 proc capacitor {cell w nx ny x y top bottom stack_x} {
     set extent [generate $cell cap_mim_m3_1 [list w $w l $w nx $nx ny $ny]]
     lassign $extent ex1 ey1 ex2 ey2
@@ -528,7 +531,6 @@ proc extend_tracks {nets x} {
 
 load ldo_core
 set rows_x0 0.0
-set rows_x1 0.0
 set rows_y 0.0
 set gap_width 12.0
 set tracks {}
