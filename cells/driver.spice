@@ -5,6 +5,10 @@
 xbias IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 300 units of the bias diode, 0.6 mA, in triode below the ceiling
 xceil SRC IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=300 m=300
+* 100 kOhm holds SRC while the ceiling turns on. The ceiling's channel draws part of
+* its charge from SRC as IB rises, and with the stage off SRC floated up to 0.37 V.
+* The ceiling then snapped it back and the stage's gate capacitance kicked IN below ground.
+xrsource SRC GND GND sky130_fd_pr__res_high_po_0p35 l=100
 
 * common-source stage
 * W/L 24, the density of the OTA's NMOS mirror at about 2.5 mA load,
