@@ -449,7 +449,7 @@ proc ota_cells {part} {
     }
 }
 
-# poly resistors of the OTA and the limiter
+# poly resistors of the OTA, the driver and the limiter
 proc resistor_cells {} {
     resistors ota_res_short res_high_po_0p35 14 5 {
         {ota.DEGP 1 ota.TAIL} {ota.DEGN 2 ota.TAIL} {ota.NTOP 3 ota.NGATE}
@@ -458,6 +458,7 @@ proc resistor_cells {} {
         {ota.GP {1 4} ota.DP} {ota.GN {2 3} ota.DN}
     }
     resistors ota_res_lag res_high_po_0p35 27 22 [list [list DRIVE [span 1 20] ota.LAG]]
+    resistors driver_res_source res_high_po_0p35 25 6 [list [list driver.SRC [span 1 4] GND]]
     # R_F is two R_S segments on either side of R_S
     resistors limiter_res_sense res_high_po_1p41 12.95 5 {
         {S2 {1 3} GND} {S1 2 GND}
