@@ -18,7 +18,7 @@ set row_gap 1.5
 set spine_pitch 0.8
 set ports {VIN GND VOUT FB SS GATE LIMIT VTH IB_OTA IB_DRV IB_LIM IB_SNS OFF OFFB BLANK}
 set wide {VIN 1.2 GND 1.2 GATE 0.6 LIMIT 0.6 driver.SRC 0.6}
-set spine_nets [concat $ports ota.LAG limiter.CAPG limiter.FOLDG]
+set spine_nets [concat $ports ota.LAG]
 
 # geometry helpers
 
@@ -379,8 +379,12 @@ proc sense_cells {} {
     dummy sense_bias_dummy_right nfet_g5v0d10v5 2 4 1 GND
 }
 
-# gate driver: the 300-unit ceiling in four parts, each with its neighbours
+# gate driver: the 300-unit ceiling in four parts, each with its neighbours, and the stage
 proc driver_cells {part} {
+    if {$part eq "stage"} {
+        mos driver_stage nfet_g5v0d10v5 8 2 [alternate GATE driver.SRC 6] [lrepeat 6 DRIVE] GND
+        return
+    }
     mos driver_ceiling$part nfet_g5v0d10v5 2 2 [alternate driver.SRC GND 75] [lrepeat 75 IB_DRV] GND
     switch $part {
         1 {
@@ -391,14 +395,12 @@ proc driver_cells {part} {
             mos driver_bias nfet_g5v0d10v5 2 2 {IB_DRV GND} {IB_DRV} GND
             dummy driver_bias_dummy_right nfet_g5v0d10v5 2 2 1 GND
         }
-        3 {
-            mos driver_stage nfet_g5v0d10v5 4 2 [alternate GATE driver.SRC 12] [lrepeat 12 DRIVE] GND
-        }
         4 {
             dummy driver_diode_dummy_left pfet_g5v0d10v5 4 0.5 2 VIN
             mos driver_diode pfet_g5v0d10v5 4 0.5 [alternate GATE VIN 5] [lrepeat 5 GATE] VIN
             dummy driver_diode_dummy_right pfet_g5v0d10v5 4 0.5 2 VIN
             mos driver_off_p pfet_g5v0d10v5 4 0.5 {GATE VIN} {OFFB} VIN
+            resistors driver_res_source res_high_po_0p35 25 6 [list [list driver.SRC [span 1 4] GND]]
         }
     }
 }
@@ -438,27 +440,34 @@ proc ota_cells {part} {
                 set gate [expr {$drain in {SO SP} ? "ota.GP" : "ota.GN"}]
                 lappend gates $gate $gate
             }
+            mos ota_out_pcascode pfet_g5v0d10v5 8 1 [alternate DRIVE ota.SO 8] [lrepeat 8 ota.DP] VIN
+            mos ota_cascode_p pfet_g5v0d10v5 8 1 [alternate ota.GP ota.SP 4] [lrepeat 4 ota.DP] VIN
+            mos ota_cascode_n pfet_g5v0d10v5 8 1 [alternate ota.GN ota.SN 4] [lrepeat 4 ota.DN] VIN
+            mos ota_mirror_pcascode pfet_g5v0d10v5 8 1 [alternate ota.NTOP ota.SM 8] [lrepeat 8 ota.DN] VIN
+            ota_cells bias
             dummy ota_pload_dummy_left pfet_g5v0d10v5 4 2 1 VIN
             mos ota_pload pfet_g5v0d10v5 4 2 $cols $gates VIN
             dummy ota_pload_dummy_right pfet_g5v0d10v5 4 2 1 VIN
-            mos ota_out_pcascode pfet_g5v0d10v5 4 1 [alternate DRIVE ota.SO 16] [lrepeat 16 ota.DP] VIN
-            mos ota_cascode_p pfet_g5v0d10v5 4 1 [alternate ota.GP ota.SP 8] [lrepeat 8 ota.DP] VIN
-            mos ota_cascode_n pfet_g5v0d10v5 4 1 [alternate ota.GN ota.SN 8] [lrepeat 8 ota.DN] VIN
-            mos ota_mirror_pcascode pfet_g5v0d10v5 4 1 [alternate ota.NTOP ota.SM 16] [lrepeat 16 ota.DN] VIN
+        }
+        lag {
+            # an odd count ends the string at the top pad, next to the channel
+            resistors ota_res_lag res_high_po_0p35 21.6 27 [list [list ota.LAG [span 1 25] DRIVE]]
+        }
+        short {
+            resistors ota_res_short res_high_po_0p35 14 5 {
+                {ota.DEGP 1 ota.TAIL} {ota.DEGN 2 ota.TAIL} {ota.NTOP 3 ota.NGATE}
+            }
+        }
+        bias {
+            resistors ota_res_bias res_high_po_0p35 24 6 {
+                {ota.GP {1 4} ota.DP} {ota.GN {2 3} ota.DN}
+            }
         }
     }
 }
 
-# poly resistors of the OTA, the driver and the limiter
-proc resistor_cells {} {
-    resistors ota_res_short res_high_po_0p35 14 5 {
-        {ota.DEGP 1 ota.TAIL} {ota.DEGN 2 ota.TAIL} {ota.NTOP 3 ota.NGATE}
-    }
-    resistors ota_res_bias res_high_po_0p35 24 6 {
-        {ota.GP {1 4} ota.DP} {ota.GN {2 3} ota.DN}
-    }
-    resistors ota_res_lag res_high_po_0p35 27 22 [list [list DRIVE [span 1 20] ota.LAG]]
-    resistors driver_res_source res_high_po_0p35 25 6 [list [list driver.SRC [span 1 4] GND]]
+# limiter sense and fold level resistors
+proc limiter_resistors {} {
     # R_F is two R_S segments on either side of R_S
     resistors limiter_res_sense res_high_po_1p41 12.95 5 {
         {S2 {1 3} GND} {S1 2 GND}
@@ -536,12 +545,16 @@ set rows_y 0.0
 set gap_width 12.0
 set tracks {}
 
-# rows, bottom up, all under the lag capacitor
+# Rows, bottom up. The OTA and the driver stage share the first row, with DRIVE kept
+# short between them and no capacitor plate above. Wiring on DRIVE and the OTA's inner
+# nodes adds to poles near the crossover: routed through the spine and under the
+# plate, it cost 20 degrees of phase margin at 50 mA and ff_cold.
+row_start; ota_cells input; ota_cells short; ota_cells nmos; driver_cells stage; ota_cells lag; ota_cells pmos; row_end
+set lag_y $rows_y
 row_start; sense_cells; driver_cells 1; row_end
 row_start; driver_cells 2; driver_cells 3; row_end
-row_start; driver_cells 4; ota_cells input; ota_cells nmos; row_end
-row_start; ota_cells pmos; resistor_cells; limiter_cells nmos; row_end
-row_start; limiter_cells pmos; limiter_cells output; row_end
+row_start; driver_cells 4; limiter_resistors; row_end
+row_start; limiter_cells nmos; limiter_cells pmos; limiter_cells output; row_end
 
 # The compensation capacitors sit right of the lag capacitor, over tracks of their
 # bottom plates, and share one VIN stack beyond them.
@@ -552,7 +565,7 @@ set stack_x [expr {$comp_x + 2 * 38.0 + 1.5}]
 extend_tracks {VIN limiter.CAPG limiter.FOLDG} [expr {$stack_x + 1.0}]
 spine
 
-capacitor ota_lag_cap 30 $lag_columns $lag_rows [expr {$rows_x0 + 1.0}] 1.0 ota.LAG GND -3.0
+capacitor ota_lag_cap 30 $lag_columns $lag_rows [expr {$rows_x0 + 1.0}] $lag_y ota.LAG GND -3.0
 set comp_y [expr {([lindex [track_near limiter.CAPG $rows_y] 1] + [lindex [track_near limiter.FOLDG $rows_y] 1]) / 2.0 - 17.5}]
 foreach net {CAPG FOLDG} x [list $comp_x [expr {$comp_x + 38.0}]] {
     capacitor limiter_${net}_cap 35 1 1 $x $comp_y VIN limiter.$net $stack_x
