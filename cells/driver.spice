@@ -5,10 +5,6 @@
 xbias IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 300 units of the bias diode, 0.6 mA, in triode below the ceiling
 xceil SRC IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=300 m=300
-* 100 kOhm holds SRC while the ceiling turns on. The ceiling's channel draws part of
-* its charge from SRC as IB rises, and with the stage off SRC floated up to 0.37 V.
-* The ceiling then snapped it back and the stage's gate capacitance kicked IN below ground.
-xrsource SRC GND GND sky130_fd_pr__res_high_po_0p35 l=100
 
 * common-source stage
 * W/L 24, the density of the OTA's NMOS mirror at about 2.5 mA load,
@@ -22,6 +18,11 @@ xcs GATE IN SRC GND sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 nf=1 ad=13.92 as=13.92
 xdiode GATE GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5
 
 * off
+* Holds SRC at ground while off. Native, so it still conducts while IB comes up as OFF
+* falls. Without it SRC floated: the ceiling's channel drew part of its charge from SRC
+* as it formed (0.37 V at ff_cold), and the OTA's bias start pulsed IN through the stage
+* at ff_hot. The fall of SRC that followed kicked IN or SRC below ground.
+xoffsource SRC OFF GND GND sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffn IB OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoffp GATE OFFB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends driver

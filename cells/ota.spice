@@ -10,9 +10,9 @@ xtail TAIL IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 
 * native threshold, keeps drain headroom under the cascoded loads to about VIN 2.4 V
 xinp DP INP DEGP GND sky130_fd_pr__nfet_05v0_nvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xinn DN INN DEGN GND sky130_fd_pr__nfet_05v0_nvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* about 15 kOhm, halves gm so the lag capacitor stays near 100 pF
-xdegp DEGP TAIL GND sky130_fd_pr__res_high_po_0p35 l=14
-xdegn DEGN TAIL GND sky130_fd_pr__res_high_po_0p35 l=14
+* about 17.5 kOhm, sets gm for a mid-band gain near 42 with the 600 kOhm lag resistor
+xdegp DEGP TAIL GND sky130_fd_pr__res_high_po_0p35 l=16.5
+xdegn DEGN TAIL GND sky130_fd_pr__res_high_po_0p35 l=16.5
 
 * PMOS loads
 * The cascode gates sit one resistor drop (about 0.48 V at 10 uA) below the load gates,
@@ -42,9 +42,10 @@ xoutn SO2 NGATE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23
 xoutnc OUT NTOP SO2 GND sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * lag network
-* 540 kOhm sets the mid-band gain near 42. 200 pF puts its zero near 1.5 kHz, so
-* that the crossover at no load (about 3.5 kHz at ff_cold) is clear of the lag's
-* phase dip. With 100 pF the zero sat near 3 kHz and cost about 15 degrees there.
-xrlag OUT LAG GND sky130_fd_pr__res_high_po_0p35 l=540
-xclag LAG GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=112 m=112
+* 600 kOhm sets the mid-band gain near 42 and 130 pF puts its zero near 2 kHz, below the
+* crossover at no load (about 4 kHz at ff_cold). A larger capacitor slows the lag's DC
+* settling, which the dropout sweep at ss_cold reads as lost headroom (640 mV with 200 pF),
+* and a larger resistor needs a lower gm, which raises the offset from the loads.
+xrlag OUT LAG GND sky130_fd_pr__res_high_po_0p35 l=600
+xclag LAG GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=73 m=73
 .ends ota
