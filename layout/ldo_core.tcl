@@ -389,6 +389,7 @@ proc driver_cells {part} {
     switch $part {
         1 {
             mos driver_off_n nfet_g5v0d10v5 2 0.5 {IB_DRV GND} {OFF} GND
+            mos driver_off_source nfet_05v0_nvt 1 4 {driver.SRC GND} {OFF} GND
         }
         2 {
             dummy driver_bias_dummy_left nfet_g5v0d10v5 2 2 1 GND
@@ -400,7 +401,6 @@ proc driver_cells {part} {
             mos driver_diode pfet_g5v0d10v5 4 0.5 [alternate GATE VIN 5] [lrepeat 5 GATE] VIN
             dummy driver_diode_dummy_right pfet_g5v0d10v5 4 0.5 2 VIN
             mos driver_off_p pfet_g5v0d10v5 4 0.5 {GATE VIN} {OFFB} VIN
-            resistors driver_res_source res_high_po_0p35 25 6 [list [list driver.SRC [span 1 4] GND]]
         }
     }
 }
@@ -451,12 +451,13 @@ proc ota_cells {part} {
         }
         lag {
             # an odd count ends the string at the top pad, next to the channel
-            resistors ota_res_lag res_high_po_0p35 21.6 27 [list [list ota.LAG [span 1 25] DRIVE]]
+            resistors ota_res_lag res_high_po_0p35 24 27 [list [list ota.LAG [span 1 25] DRIVE]]
         }
         short {
-            resistors ota_res_short res_high_po_0p35 14 5 {
-                {ota.DEGP 1 ota.TAIL} {ota.DEGN 2 ota.TAIL} {ota.NTOP 3 ota.NGATE}
+            resistors ota_res_degeneration res_high_po_0p35 16.5 4 {
+                {ota.DEGP 1 ota.TAIL} {ota.DEGN 2 ota.TAIL}
             }
+            resistors ota_res_mirror res_high_po_0p35 14 3 {{ota.NTOP 1 ota.NGATE}}
         }
         bias {
             resistors ota_res_bias res_high_po_0p35 24 6 {
@@ -556,16 +557,21 @@ row_start; driver_cells 2; driver_cells 3; row_end
 row_start; driver_cells 4; limiter_resistors; row_end
 row_start; limiter_cells nmos; limiter_cells pmos; limiter_cells output; row_end
 
-# The compensation capacitors sit right of the lag capacitor, over tracks of their
-# bottom plates, and share one VIN stack beyond them.
-set lag_columns 14
-set lag_rows 8
-set comp_x [expr {$rows_x0 + 1.0 + $lag_columns * 33.06 + 2.0}]
+# The lag capacitor is 14 by 5 units over the rows and a column of 3 at their right,
+# which has its own LAG stack. The compensation capacitors sit beyond, over tracks of
+# their bottom plates, and share one VIN stack.
+set lag_x [expr {$rows_x0 + 1.0}]
+set column_x [expr {$lag_x + 14 * 33.06 + 1.0}]
+set column_stack_x [expr {$column_x + 33.06 + 1.0}]
+set comp_x [expr {$column_stack_x + 3.0}]
 set stack_x [expr {$comp_x + 2 * 38.0 + 1.5}]
+extend_tracks GND [expr {$column_x + 33.0}]
+extend_tracks ota.LAG [expr {$column_stack_x + 1.0}]
 extend_tracks {VIN limiter.CAPG limiter.FOLDG} [expr {$stack_x + 1.0}]
 spine
 
-capacitor ota_lag_cap 30 $lag_columns $lag_rows [expr {$rows_x0 + 1.0}] $lag_y ota.LAG GND -3.0
+capacitor ota_lag_cap 30 14 5 $lag_x $lag_y ota.LAG GND -3.0
+capacitor ota_lag_column 30 1 3 $column_x $lag_y ota.LAG GND $column_stack_x
 set comp_y [expr {([lindex [track_near limiter.CAPG $rows_y] 1] + [lindex [track_near limiter.FOLDG $rows_y] 1]) / 2.0 - 17.5}]
 foreach net {CAPG FOLDG} x [list $comp_x [expr {$comp_x + 38.0}]] {
     capacitor limiter_${net}_cap 35 1 1 $x $comp_y VIN limiter.$net $stack_x
