@@ -364,7 +364,7 @@ proc capacitor {cell w nx ny x y top bottom stack_x} {
     if {$count == 0} { error "$cell: no $bottom track under the bottom plate" }
 }
 
-# Each block adds its cells to the open row; the assembly at the end groups them into rows.
+# Each block adds its cells to the open row, and the assembly at the end groups them into rows.
 
 # sense mirrors: pass units (W 4, L 0.5) in one orientation, mirror 1 and 2 as 1-2-2-1
 proc sense_cells {} {
@@ -547,9 +547,10 @@ set gap_width 12.0
 set tracks {}
 
 # Rows, bottom up. The OTA and the driver stage share the first row, with DRIVE kept
-# short between them and no capacitor plate above. Wiring on DRIVE and the OTA's inner
-# nodes adds to poles near the crossover: routed through the spine and under the
-# plate, it cost 20 degrees of phase margin at 50 mA and ff_cold.
+# short between them and no capacitor plate above, because wiring on DRIVE and on the
+# OTA's inner nodes adds to poles near the crossover. With DRIVE routed through the
+# spine and under the plate, the loop testbench lost about 20 degrees of phase margin
+# at 50 mA, 20 mOhm and ff_cold on the extracted core.
 row_start; ota_cells input; ota_cells short; ota_cells nmos; driver_cells stage; ota_cells lag; ota_cells pmos; row_end
 set lag_y $rows_y
 row_start; sense_cells; driver_cells 1; row_end
