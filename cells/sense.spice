@@ -15,14 +15,14 @@ xfollow CASC CASC VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 nf=1 ad=0.87 as
 * 2 of the pass's 1000 units, N = 500
 xsense1a D1 SGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsense1b D1 SGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 6 x 30 um carries 184 uA at 1 uA/um, so D1 sits at VOUT at the onset
-xcascode1 S1 CASC D1 D1 sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 mult=6 m=6
+* 12 x 15 um carries 184 uA at 1 uA/um, so D1 sits at VOUT at the onset
+xcascode1 S1 CASC D1 D1 sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=12 m=12
 
 * second mirror
 * 2 of the pass's 1000 units, N = 500
 xsense2a D2 SGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsense2b D2 SGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same as the first cascode
-xcascode2 S2 CASC D2 D2 sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 mult=6 m=6
+xcascode2 S2 CASC D2 D2 sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=12 m=12
 
 .ends sense

@@ -371,21 +371,22 @@ proc sense_cells {} {
     dummy sense_dummy_left pfet_g5v0d10v5 4 0.5 2 VIN
     mos sense_units pfet_g5v0d10v5 4 0.5 {sense.D1 VIN sense.D2 VIN sense.D1} [lrepeat 4 GATE] VIN
     dummy sense_dummy_right pfet_g5v0d10v5 4 0.5 2 VIN
-    mos sense_cascode1 pfet_g5v0d10v5 3 1 [alternate S1 sense.D1 61] [lrepeat 61 sense.CASC] sense.D1
+    mos sense_cascode1 pfet_g5v0d10v5 15 1 [alternate S1 sense.D1 12] [lrepeat 12 sense.CASC] sense.D1
     mos sense_follower pfet_g5v0d10v5 3 1 {sense.CASC VOUT} {sense.CASC} VOUT
-    mos sense_cascode2 pfet_g5v0d10v5 3 1 [alternate S2 sense.D2 61] [lrepeat 61 sense.CASC] sense.D2
+    mos sense_cascode2 pfet_g5v0d10v5 15 1 [alternate S2 sense.D2 12] [lrepeat 12 sense.CASC] sense.D2
     dummy sense_bias_dummy_left nfet_g5v0d10v5 2 4 1 GND
     mos sense_bias nfet_g5v0d10v5 2 4 {IB_SNS GND sense.CASC GND sense.CASC} [lrepeat 4 IB_SNS] GND
     dummy sense_bias_dummy_right nfet_g5v0d10v5 2 4 1 GND
 }
 
-# gate driver: the 300-unit ceiling in four parts, each with its neighbours, and the stage
+# gate driver: the ceiling's 30 wide units in four parts, each with its neighbours, and the stage
 proc driver_cells {part} {
     if {$part eq "stage"} {
         mos driver_stage nfet_g5v0d10v5 8 2 [alternate GATE driver.SRC 6] [lrepeat 6 DRIVE] GND
         return
     }
-    mos driver_ceiling$part nfet_g5v0d10v5 2 2 [alternate driver.SRC GND 75] [lrepeat 75 IB_DRV] GND
+    set fingers [expr {$part < 3 ? 8 : 7}]
+    mos driver_ceiling$part nfet_g5v0d10v5 20 2 [alternate driver.SRC GND $fingers] [lrepeat $fingers IB_DRV] GND
     switch $part {
         1 {
             mos driver_off_n nfet_g5v0d10v5 2 0.5 {IB_DRV GND} {OFF} GND
