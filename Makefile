@@ -52,7 +52,7 @@ test: setup
 CROSSING_BENCHES := function regulation dropout loop loop_light noload limit foldback short start_load start_short \
 	startup limit_loop thermal vin_ramp
 CROSSING_JOBS ?= 4
-crossings: netlist
+crossings: netlist layout
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(CROSSING_JOBS) --out build/crossings
 
 pending:

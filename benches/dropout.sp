@@ -1,5 +1,4 @@
 * dropout: VIN swept down at 50 mA until VOUT is 2% low
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

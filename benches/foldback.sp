@@ -1,5 +1,4 @@
 * foldback: VOUT forced from 0 to 1.746 V at VIN 3.0 and 5.5 V and the corner supply
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

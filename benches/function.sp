@@ -1,5 +1,4 @@
 * function: EN rises into 36 Ohm and 1 uF at the corner supply
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

@@ -1,5 +1,4 @@
 * limit: current-limit onset at VIN 3.0, 4.0, 5.5 V and the corner supply
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

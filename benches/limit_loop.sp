@@ -1,5 +1,4 @@
 * limit_loop: current-limit loop gain by Tian's probe at the limiter output, at the onset and shorted, both ESR ends
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

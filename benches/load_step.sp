@@ -1,5 +1,4 @@
 * load_step: 1 to 50 mA in 1 us at both ends of the ESR range
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

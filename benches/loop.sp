@@ -1,5 +1,4 @@
 * loop: regulation loop gain by Tian's probe at FB, loads 0.1 to 50 mA, ESR 20 mOhm and 0.5 Ohm
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

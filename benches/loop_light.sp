@@ -1,5 +1,4 @@
 * loop_light: regulation loop gain by Tian's probe at FB, no load and 10 uA, ESR 20 mOhm and 0.5 Ohm
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

@@ -1,5 +1,4 @@
 * noload: VOUT with no external load after 30 ms, VIN at the corner supply and at 5.5 V
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

@@ -1,5 +1,4 @@
 * psr: rejection of VIN ripple at 1 kHz with a 10 mA load, VIN at the corner supply
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

@@ -1,5 +1,4 @@
 * quiescent: VIN current at 5 V, no load, EN high
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

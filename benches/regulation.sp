@@ -1,5 +1,4 @@
 * regulation: settled VOUT over VIN 3.0 to 5.5 V (and the corner supply) by loads 0.1 to 50 mA
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

@@ -1,5 +1,4 @@
 * short: hard output short while running into 36 Ohm, then release, at the corner supply and 5.5 V
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

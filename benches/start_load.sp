@@ -1,5 +1,4 @@
 * start_load: EN rises into a 50 mA constant-current load at the corner supply, 3.0 and 5.5 V
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

@@ -1,5 +1,4 @@
 * start_short: EN rises into a hard output short at the corner supply, 5.5 and 3.0 V
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

@@ -1,5 +1,4 @@
 * startup: VIN ramps of 10 us and 1 ms with EN at VIN, and an EN step, at no load and 36 Ohm
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

@@ -1,5 +1,4 @@
 * thermal: die temperatures at which the output shuts down and restarts, and a restart at 125 C
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 

@@ -1,5 +1,4 @@
 * vin_ramp: VIN ramped over 10 ms with EN tied to VIN, at no load and into 36 Ohm
-.include ../cells/ldo_core.spice
 .include ../cells/marfold.spice
 .include pins.inc
 
