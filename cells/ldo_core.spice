@@ -8,7 +8,7 @@ xota VIN GND SS FB DRIVE IB_OTA ota
 xdriver VIN GND DRIVE GATE IB_DRV OFF OFFB driver
 
 * sense mirrors on GATE, drains held at VOUT
-xsense VIN GND GATE VOUT S1 S2 IB_SNS sense
+xsense VIN GND GATE VOUT S1 S2 IB_SNS OFF sense
 
 * two-mirror foldback limiter, sources into GATE through LIMIT
 xlimiter VIN GND VOUT S1 S2 VTH LIMIT IB_LIM BLANK limiter

@@ -373,6 +373,7 @@ proc sense_cells {} {
     dummy sense_dummy_right pfet_g5v0d10v5 4 0.5 2 VIN
     mos sense_cascode1 pfet_g5v0d10v5 15 1 [alternate S1 sense.D1 12] [lrepeat 12 sense.CASC] sense.D1
     mos sense_follower pfet_g5v0d10v5 3 1 {sense.CASC VOUT} {sense.CASC} VOUT
+    mos sense_hold nfet_g5v0d10v5 1 0.5 {sense.CASC GND} {OFF} GND
     mos sense_cascode2 pfet_g5v0d10v5 15 1 [alternate S2 sense.D2 12] [lrepeat 12 sense.CASC] sense.D2
     dummy sense_bias_dummy_left nfet_g5v0d10v5 2 4 1 GND
     mos sense_bias nfet_g5v0d10v5 2 4 {IB_SNS GND sense.CASC GND sense.CASC} [lrepeat 4 IB_SNS] GND
