@@ -2,9 +2,11 @@ Design notes
 ============
 
 Each entry is a failure met while designing marfold, with what caused it and
-what was changed. Every figure comes from a schematic run. Those under
-"Device stress at start-up" and "Testbenches" come from the sign-off
-testbenches in ``benches/``, the others from block testbenches that were run
+what was changed. Every figure comes from a schematic run unless it says
+"extracted core", which means the sign-off testbenches with ldo_core taken from
+its layout (C only) and the other blocks as schematic. Figures named with a
+testbench come from that testbench in ``benches/`` run through ``signoff sim``
+at the corner given. The others come from block testbenches that were run
 outside the repository while each block was designed.
 
 Error amplifier and driver
@@ -43,6 +45,33 @@ Dropout of 607 mV at ss_hot
    range. The drop went back to 0.48 V, together with the wider
    common-source stage.
 
+Phase margin of 9.2 degrees with only the divider as load (ff_cold)
+   With 5 uA in the divider, the pass device and the gate diode ran deep in
+   weak inversion. The crossover fell to 1.8 kHz, inside the lag network's
+   phase dip, with the gate pole just above it (23.5 degrees at tt, 22.0
+   degrees at 10 uA). The divider now draws 33 uA and is the regulator's
+   minimum load, and the lag zero moved down to about 2 kHz (600 kOhm,
+   130 pF, 17.5 kOhm degeneration). The least figure is 47.1 degrees
+   (``loop_light``, ff_cold).
+
+VOUT 1.844 V after 30 ms at no load (ff_hot)
+   With the OTA at its lowest output (0.15 V) the driver stage still leaked
+   about 5 nA, and the pass-to-diode ratio of about 1000 turned that into
+   6 uA, more than the divider drew. The 33 uA divider absorbs it, and VOUT
+   reads 1.8067 V (``noload``, ff_hot).
+
+Dropout of 640 mV with a 200 pF lag capacitor (ss_cold)
+   A larger lag capacitor slowed the lag network's settling. In the 1.6 V/ms
+   sweep the OTA output trailed by a few millivolts at the pass device's knee,
+   where VOUT moves about seven times as much as GATE (``dropout``). The
+   capacitor was held at 130 pF, which gives 591 mV.
+
+VOUT mismatch rows missed with an 810 kOhm lag resistor (tt, 30 samples)
+   Keeping the mid-band gain with a larger lag resistor needs a lower OTA gm,
+   and the load mismatch referred to the input then rose. Sigma went from
+   about 12.5 to 16.5 mV (1.7438 and 1.8568 V, ``regulation``). The resistor
+   is 600 kOhm.
+
 Limiter and sense mirrors
 -------------------------
 
@@ -67,6 +96,40 @@ Fold line below the cap at 1.746 V
    The lower offset dropped the fold line under the cap near the top of the
    range (89.7 mA against 91.6 mA). The slope of the fold level went from 0.625
    to 0.69 of VOUT.
+
+Start into a constant-current load held near 0 V (tt, VIN 3.0 V)
+   With 50 mA drawn from the start, VOUT stayed at 0.12 to 0.13 V (tt) and
+   0.08 V (ss_hot) at VIN 3.0 and 3.3 V for a load that eases off below
+   0.5 V, and at 4.8 and 11.3 mV (tt, VIN 3.0 and 5.5 V) for a load that keeps
+   its current down to 50 mV (``start_load`` on the earlier design). The fold
+   line follows VOUT through the soft-start, so near 0 V it gives little more
+   than I_sc, the load takes all of it, and the FB clamp then holds SS, so the
+   ramp never ends. BLANK now grounds the fold comparator's tail from OFF until
+   the end-of-ramp comparator fires, or until a timer in refdiv runs out when
+   the ramp is held. The timer is the ramp's own unit current into 1.5 times
+   its capacitor, compared with VREF, and ends the blanking 2.17 to 3.27 ms
+   after EN rises (``start_short``, five corners).
+
+Pass current of up to 401 mA while the fold is blanked (ff_cold, VIN 5.5 V)
+   In a start into a hard short only the first mirror limits until the
+   blanking ends. The cap loop does regulate there (S1 at 0.59 V), but the
+   sense drains sit near 1.25 V while the pass drain is at 0 V, and at VIN
+   5.5 V the pass device's extra VSD raises its current against the sense
+   devices' about 4.4 times (``start_short``). This is not mended. The current
+   is 85 to 401 mA for at most 3.3 ms and is stated in the README.
+
+Extracted core simulated four times slower
+   Every finger drawn is a device of its own in the extracted netlist, and the
+   300 copies of the ceiling unit and the 122 sense cascode units made the
+   core 831 devices (20 s against 3 s for ``function`` at tt). The ceiling is
+   now 30 units of W 20 um and each cascode 12 units of W 15 um, which gives
+   about 460.
+
+Sense cascode bias 0.18 V below ground at a fast VIN ramp (extracted core, ff_hot)
+   With the bias line and VOUT both at 0 V, CASC had no driven path. D1 and D2
+   rose to about 1 V with VIN and then discharged through the cascodes into
+   S1 and S2, and their gate capacitance pulled CASC to -0.18 V (``startup``,
+   5.682 V). A switch on OFF now holds CASC at ground while the part is off.
 
 Bias, reference taps, soft-start and thermal shutdown
 ------------------------------------------------------
@@ -107,6 +170,31 @@ Thermal taps from the plan
    1 C to the 165 C limit at ss. The taps are 0.418 V (trip) and 0.464 V
    (release), set from the simulated V_EB.
 
+Operating point with SS 35 mV below VREF (ss_cold, VIN 3.0 V)
+   The operating point that the AC testbenches start from (op with their 6 ms
+   fallback, 36 Ohm to 18 kOhm) had the end-of-ramp comparator balanced. SS
+   sat 35 mV below VREF with VOUT at 1.746 V at ss_cold, and 58 mV below with
+   1.712 V at ss_hot. The dump PMOS took the ramp current to ground once doneb
+   fell a threshold below chg, while the tie needs close about 1.1 V above
+   VREF, which VIN 3.0 V barely gives, and over that part of the swing SS had
+   only picoampere paths. The dump is now a copy of the tie that passes the
+   ramp current into VREF, so it never conducts before the tie does and SS is
+   pushed up until it sits on VREF (within 0.06 mV, VOUT 1.7989 to 1.7992 V).
+
+Regenerative end-of-ramp comparator (5.518 V at ff_cold)
+   A fourth comparator unit switched onto the SS side by close, for
+   hysteresis, made the comparator flip within nanoseconds, and close rang
+   18 mV above VIN (``startup``). The steering above already leaves no balanced
+   state, so the positive feedback was taken out again.
+
+Thermal trip 2.6 C low at tt
+   The thermal second stage's PMOS was shrunk to W 2, L 2 um to cut a 1 mV
+   kick on o2 at bias start. It then no longer copied the W 8, L 8 um loads,
+   the decision moved, and the trip at tt fell from 157.6 to 154.1 C with 19.1 C
+   of hysteresis (``thermal``). A half-width copy with a quarter-tail sink let
+   o2 glitch high while OFF was releasing and raised the start-up figure to
+   5.504 V. The stage is back to its first sizes.
+
 Device stress at start-up
 -------------------------
 
@@ -127,9 +215,34 @@ Weakly held bias and logic nodes kicked past the rails (5.702 V at ff_hot)
    on, the lines and comparator nodes have small MIM capacitors, and OFF
    releases about 50 us after the comparators settle. This added about 140 pF
    of MIM to bias and thermal and took the figure to 5.502 V at ff_cold. The
-   last 2 mV come from the driver's DRIVE node and the limiter's TAP node
-   dipping below ground and GATE rising above VIN at bias start, and are still
-   open.
+   last 2 mV came from the driver's DRIVE node and the limiter's TAP node
+   dipping below ground and GATE rising above VIN at bias start (see the
+   entries below).
+
+Limiter TAP kicked below ground (5.502 V at ff_cold)
+   At an EN step the limiter's PBIAS falls about 1 V within 2 us as its bias
+   arrives, and the gate edge of the offset source pulled TAP, held only by
+   its resistors, 1.8 mV below ground (``startup``). xhold grounds TAP while
+   BLANK is high, which covers every bias start.
+
+Driver input 2 mV below ground as the ceiling turned on (5.502 V at ff_cold)
+   While off, nothing held the ceiling node SRC. As IB rose, the ceiling's
+   forming channel lifted SRC to 0.37 V, and when it conducted it pulled SRC
+   back within a microsecond and kicked DRIVE below ground through the stage.
+   A native switch on OFF now holds SRC until IB is up.
+
+Pass gate above VIN as the soft-start begins (5.502 V at ff_cold), open
+   After the off pull-up releases, GATE is held only by the gate diode at zero
+   current, and the stage's gate-drain overlap (about 25 fF onto 7.5 pF) lifts
+   it 1.5 to 2 mV above VIN as DRIVE rises about 0.45 V. A 10 nA floor in the
+   diode cost 7.6 degrees of no-load phase margin at ff_cold, and a 1 MOhm hold
+   from GATE to VIN left 5.501 V and 44.96 degrees (``loop_light``, ff_cold).
+   Both were taken out.
+
+Limiter CAPG above VIN as the blanking ends (extracted core, 5.504 V at ff_hot), open
+   When BLANK releases the fold comparator's tail, IDLE2 rises from 0 to about
+   0.8 V. Its channel track runs beside CAPG's (13 fF), and CAPG, idle at VIN on
+   its pull-up and 2.45 pF, is kicked about 4 mV above VIN (``startup``).
 
 Testbenches
 -----------
@@ -199,3 +312,17 @@ Mismatch of multiplied devices
    mismatch rows moved from 1.7576 to 1.7635 V (VOUT, mean less three sigma),
    1.8468 to 1.8335 V (VOUT, mean plus three sigma), 86.0 to 81.8 mA and
    104.8 to 99.0 mA (onset, the new ``limit`` reading).
+
+Fold line read while the fold was blanked (263 mA at tt)
+   ``foldback`` held VOUT at 0 V from the start, which is now a start into a
+   short, and read the short-circuit current at 0.8 ms, while the fold was
+   still blanked. It now holds 0 V until 4.2 ms, past the 4 ms bound of the
+   blanking, and sweeps up in 3 ms, still slower than the slowest ramp.
+
+Limit-loop probe at an onset set by the ceiling (ss transistors, low resistors, -40 C, VIN 3.0 V)
+   With low resistors I_cap is near 108 mA, and at VIN 3.0 V and -40 C the
+   pass device near triode cannot carry more than the driver's ceiling allows
+   at about the same current. At the 5% point the limiter is idle, and the
+   probe reads a loop gain of 1e-10 there, which the measurement refuses. The
+   onset itself stays in range (``limit``, 109.3 to 110.4 mA). See
+   ``doc/crossings.rst``.
