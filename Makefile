@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 APT_PACKAGES := python3-numpy python3-scipy python3-pytest python3-matplotlib python3-venv
 
-.PHONY: all setup netlist layout signoff test pending crossings clean
+.PHONY: all setup netlist layout picture signoff test pending crossings clean
 
 all: netlist
 
@@ -37,6 +37,10 @@ $(LAYOUT): layout/ldo_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl < /dev/null > $(@D)/magic.log 2>&1
 	@test -s $@ || { grep -iE 'error|invalid' $(@D)/magic.log | head -20; echo "layout failed: see $(@D)/magic.log"; exit 1; }
+
+# doc/ldo_core_layout.png, drawn from the GDS by KLayout's module
+picture: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/ldo_core_layout.png
 
 signoff: netlist layout
 	@for config in $(CONFIGS); do \

@@ -20,8 +20,9 @@ xoffset TAP PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0
 * sense resistors
 * R_S 3.26 kOhm, I_cap = 500 x 0.6 V / R_S = 92 mA
 xrsense S1 GND GND sky130_fd_pr__res_high_po_1p41 l=12.95
-* R_F 6.25 kOhm, same width as R_S so the fold tracks the cap
-xrfold S2 GND GND sky130_fd_pr__res_high_po_1p41 l=25.9
+* R_F, two R_S segments in series as drawn, so the fold tracks the cap end resistance included
+xrfold1 S2 FMID GND sky130_fd_pr__res_high_po_1p41 l=12.95
+xrfold2 FMID GND GND sky130_fd_pr__res_high_po_1p41 l=12.95
 
 * fold level
 * 529 kOhm over 1.18 MOhm, slope 0.69, about 1 uA from VOUT
