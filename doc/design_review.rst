@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in
 it, working concrete cases by hand from the kit's model cards. A second reading
-of the plan and the specification added cases 10 to 12. Each case below held
+of the plan and the specification added cases 10 to 12, and a review of the
+first transistor-level design added cases 13 to 19. Each case below held
 for the plan as written. The table gives the failing case, its severity, the
 fix taken into the design and the testbench or run that covers it. Rows are
 named as in ``signoff/marfold.limits.toml``.
@@ -27,8 +28,8 @@ named as in ``signoff/marfold.limits.toml``.
        The limiter sources up to that ceiling with a loop gain of at least 5
        at the onset and about 30 at a short, and has a dominant pole of its
        own.
-     - ``foldback`` (prints the driver branch current at VOUT 0 V, VIN
-       5.5 V), rows ``short_circuit``, ``limit_onset_high`` and
+     - ``foldback`` (prints the regulator's ground current at VOUT 0 V, VIN
+       5.5 V, which is mostly the driver branch at its ceiling), rows ``short_circuit``, ``limit_onset_high`` and
        ``limit_loop_stability`` at every corner.
    * - 2
      - tt, VIN 5.5 V, 0.1 mA: a flat-gain symmetric OTA with its output far
@@ -130,10 +131,15 @@ named as in ``signoff/marfold.limits.toml``.
        the schematic only. Layout capacitance at the OTA output or GATE could
        cost phase margin with LVS still clean.
      - serious
-     - The core's analog configuration will run ``regulation``, ``loop``,
-       ``load_step`` and ``limit`` with the extracted core inside the whole
-       regulator, at every corner and with the mismatch runs.
-     - Not built yet: listed in ``signoff/pending`` with the drawn core.
+     - ldo_core is drawn (``layout/ldo_core.tcl``), and ``signoff/marfold.toml``
+       simulates its C-only extraction in place of its four blocks, so every
+       row there, the mismatch rows too, runs on the extracted core. The
+       wiring on DRIVE and on the OTA's inner nodes took about 7 degrees at
+       50 mA, 20 mOhm and ff_cold, so the OTA row is kept clear of the lag
+       capacitor.
+     - Every row of ``signoff/marfold.toml`` (least phase margin 49.96 degrees
+       at ff_cold), and ``core_function`` in ``signoff/ldo_core.toml`` with
+       DRC and LVS.
    * - 12
      - 50 mA, ff_cold, 20 mOhm: keeping beta A gm_pass 0.5 Ohm below 1 above
        1 MHz while A stays at least 60 at 200 kHz costs 55 to 72 degrees in
@@ -152,3 +158,82 @@ named as in ``signoff/marfold.limits.toml``.
        2200 at 0.1 mA.
      - ``loop`` at four loads by both ESR ends, row ``phase_margin`` at every
        corner (55.5 degrees at worst, ff_cold, sign-off run, schematic).
+   * - 13
+     - A load that draws its full current at any VOUT (50 mA down to 50 mV)
+       present when EN rises. The fold line follows VOUT through the
+       soft-start and gives only I_sc near 0 V, and the FB clamp then holds the
+       ramp, so VOUT stays at 5 to 11 mV (tt) or 0.08 to 0.13 V for a load that
+       eases off below 0.5 V.
+     - serious
+     - BLANK grounds the fold comparator's tail from OFF until the end of the
+       ramp, or until a timer of 1.5 ramp times runs out when the ramp is
+       held, at most 4 ms after EN rises. A short applied while running folds
+       as before. During the blanking a start into a short carries the first
+       mirror's current alone (85 to 401 mA, see the README).
+     - Rows ``start_current_load`` (``start_load``, the corner supply, 3.0 and
+       5.5 V) and ``start_short_circuit`` (``start_short``, read 4.2 to 4.5 ms
+       after EN) at every corner, with ``short`` and ``foldback``.
+   * - 14
+     - ``limit`` read the onset while VOUT collapsed at 4 to 6 V/ms, so the
+       1 uF supplied 4 to 6 mA of the reading (79.5 to 81.9 mA at ss_hot
+       against 74.3 to 76.2 mA from a DC bisection).
+     - serious
+     - The onset is read as the regulator's own current at the pin, outside
+       the output capacitor, with the load rising at 20 mA/ms.
+     - Rows ``limit_onset_low`` and ``limit_onset_high`` and their mismatch
+       rows. ``limit`` gives 74.3 to 76.2 mA at ss_hot and 108.0 to 109.3 mA at
+       ff_cold on the schematic, the figures of the bisection.
+   * - 15
+     - ss_cold and ss_hot, VIN 3.0 V: an operating point with the end-of-ramp
+       comparator balanced, SS 35 to 58 mV below VREF and VOUT 1.712 to
+       1.746 V, which the AC testbenches started from.
+     - moderate
+     - The soft-start dump is a copy of the tie into VREF, so SS is never left
+       undriven below VREF. Positive feedback was tried and dropped (see the
+       design notes).
+     - The operating point with the AC testbenches' fallback at ss_cold and
+       ss_hot, VIN 3.0 V, 36 Ohm to 18 kOhm (run outside CI, SS within
+       0.06 mV of VREF), and ``loop``, ``psr`` and ``limit_loop`` at every
+       corner.
+   * - 16
+     - ``regulation`` read windows that had not settled. After 50 mA to
+       0.1 mA VOUT still fell at 80 to 100 mV/ms at the end of its 100 us
+       window (1.8168 V against 1.8014 V settled, ff_hot).
+     - moderate
+     - Rises of 50 us and windows of 400 us, a 200 us ramp down to 0.1 mA
+       with a 600 us window, and no figure at all when a point's mean moved
+       more than 0.5 mV in the last 40 us of its window.
+     - Rows ``vout_low``, ``vout_high`` and their mismatch rows.
+   * - 17
+     - The kit scales mismatch by its own ``mult``, not by ngspice's ``m``, so
+       every multiplied device drew one unit's sigma (the pass array 8.5 mV
+       instead of 0.27 mV).
+     - moderate
+     - Every kit device with ``m=N`` has ``mult=N`` too.
+     - The mismatch rows, 30 samples at tt. Before and after are in the
+       design notes.
+   * - 18
+     - Below 0.1 mA the loop was nearly unstable (9.2 degrees with only the
+       divider as load at ff_cold), and at ff_hot VOUT crept to 1.844 V after
+       30 ms as the driver's leakage times the pass-to-diode ratio outgrew the
+       divider current.
+     - moderate
+     - The divider draws 33 uA and is the minimum load, and the lag zero sits
+       near 2 kHz. The quiescent current rose to about 115 uA against the
+       120 uA row.
+     - Rows ``phase_margin_light`` (``loop_light``, no load and 10 uA, both
+       ESR ends), ``vout_no_load`` (``noload``, 30 ms) and
+       ``quiescent_current``.
+   * - 19
+     - ``startup_stress`` at 5.502 V (ff_cold): nodes kicked 2 mV past a rail
+       at bias start.
+     - moderate
+     - Third attempt. The limiter's TAP is held by BLANK, the driver's
+       ceiling node by a switch on OFF, and the sense cascodes' bias by
+       another, which removed DRIVE, SRC, TAP and CASC from the worst pairs.
+       The pass gate still rises 1.5 to 2 mV above VIN as the soft-start
+       begins, and on the extracted core the limiter's CAPG about 4 mV above
+       VIN as the blanking ends. Holding either costs phase margin or a
+       redrawn channel (see the design notes).
+     - Row ``startup_stress``, unmet and in ``signoff/pending`` with its best
+       figure.
