@@ -1,6 +1,6 @@
 # marfold
 
-marfold is a 1.8 V, 50 mA low-dropout regulator for the sky130 process, fed from a 3.3 V or 5 V system rail (3.0 to 5.5 V). The pass device is a 4 mm g5v0d10v5 PMOS driven as a current mirror of its gate driver, so the driver can pull the pass gate close to ground in dropout. Its current limit is a two-mirror foldback limiter: the first sense mirror caps the output current near 92 mA, and the second lowers that cap as VOUT falls, so a hard short folds back to a few milliamps and the regulator restarts into its full 36 Ohm load by itself. A linear soft-start, an undervoltage lockout and a thermal shutdown with hysteresis complete it. Every block is a hand-written transistor-level SPICE subcircuit on the kit's devices.
+marfold is a 1.8 V, 50 mA low-dropout regulator for the sky130 process, fed from a 3.3 V or 5 V system rail (3.0 to 5.5 V). The pass device is a 4 mm g5v0d10v5 PMOS driven as a current mirror of its gate driver, so the driver can pull the pass gate close to ground in dropout. Its current limit is a two-mirror foldback limiter: the first sense mirror caps the output current near 92 mA, and the second lowers that cap as VOUT falls, so a hard short folds back to a few milliamps and the regulator restarts into its full 36 Ohm load by itself. The second mirror is blanked from each start until the soft-start ends, or at most 4 ms after EN rises while the output is held low, so marfold also starts into a load that draws its full current at any VOUT. A linear soft-start, an undervoltage lockout and a thermal shutdown with hysteresis complete it. Every block is a hand-written transistor-level SPICE subcircuit on the kit's devices. The core (error amplifier, driver, limiter and sense devices) is drawn by a Magic script from the kit's device generators, and every sign-off row runs on its extraction.
 
 ```
  VIN ─┬─────────┬────────────┬──────────────┬────────────────────────┐
@@ -16,61 +16,78 @@ marfold is a 1.8 V, 50 mA low-dropout regulator for the sky130 process, fed from
 
 ## Results
 
-Figures from `signoff run signoff/marfold.toml` of this revision, on the schematic (no layout is extracted yet), over the five corners of the locked limits. Mismatch rows use 30 fixed-seed samples at tt.
+The extracted column comes from `signoff run signoff/marfold.toml` and `signoff run signoff/ldo_core.toml` of this revision, with ldo_core taken from its layout (C only) and the other blocks from their schematics, over the five corners of the locked limits. The schematic column comes from `signoff sim signoff/marfold.toml` with `--schematic` on the same revision. Mismatch rows use 30 fixed-seed samples at tt. Where a corner differs between the columns, the extracted one is named.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| quiescent_current | at most 120 uA | 86.9 uA | tt | met |
-| vout_low | at least 1.746 V | 1.7936 V | ss_hot | met |
-| vout_high | at most 1.854 V | 1.8195 V | ss_hot | met |
-| vout_low_mismatch | at least 1.746 V | 1.7576 V | tt, 3 sigma | met |
-| vout_high_mismatch | at most 1.854 V | 1.8468 V | tt, 3 sigma | met |
-| dropout | at most 600 mV | 563 mV | ss_cold | met |
-| phase_margin | at least 45 deg | 55.5 deg | ff_cold | met |
-| undershoot | at most 90 mV | 26.0 mV | ss_hot | met |
-| limit_onset_low | at least 70 mA | 79.5 mA | ss_hot | met |
-| limit_onset_high | at most 120 mA | 114.1 mA | ff_cold | met |
-| limit_onset_low_mismatch | at least 70 mA | 86.0 mA | tt, 3 sigma | met |
-| limit_onset_high_mismatch | at most 120 mA | 104.8 mA | tt, 3 sigma | met |
-| short_circuit | 3 to 20 mA | 6.46 to 12.89 mA | ff_hot, ff_cold | met |
-| fold_above_load_line | at least 0 mA | 3.85 mA | ss_hot | met |
-| restart | 1.746 to 1.854 V | 1.7986 V | ff_hot | met |
-| function_typical, function | 1.746 to 1.854 V | 1.7986 V | ff_hot | met |
-| startup_overshoot | at most 1.854 V | 1.8287 V | ff_hot | met |
-| startup_stress | at most 5.5 V | 5.502 V | ff_cold | missed, in signoff/pending |
-| limit_loop_stability | at least 45 deg | 58.6 deg | ff_cold | met |
-| model_agreement | at most 8 % | none | | not built (model) |
-| psr_1k (stretch) | at least 50 dB | 54.2 dB | ff_hot | met |
-| thermal_trip (stretch) | 135 to 165 C | 155.0 to 160.0 C | ff, ss | met |
-| thermal_hysteresis (stretch) | at least 20 C | 21.3 C | tt | met |
-| thermal_release_above_range (own) | at least 125 C | 132.6 C | ff_cold | met |
-| thermal_restart_125c (own) | 1.746 to 1.854 V | 1.7986 V | ff_cold | met |
+| Row | Limit | Schematic | Extracted core | Where | Status |
+|---|---|---|---|---|---|
+| quiescent_current | at most 120 uA | 114.7 uA | 114.6 uA | tt | met |
+| vout_low | at least 1.746 V | 1.7984 V | 1.7983 V | ss_hot | met |
+| vout_high | at most 1.854 V | 1.8012 V | 1.8013 V | ff_hot | met |
+| vout_low_mismatch | at least 1.746 V | 1.7579 V | 1.7562 V | tt, 3 sigma | met |
+| vout_high_mismatch | at most 1.854 V | 1.8394 V | 1.8412 V | tt, 3 sigma | met |
+| dropout | at most 600 mV | 581.5 mV | 583.3 mV | ss_cold | met |
+| phase_margin | at least 45 deg | 56.5 deg | 50.0 deg | ff_cold | met |
+| undershoot | at most 90 mV | 25.5 mV | 26.1 mV | ss_hot | met |
+| limit_onset_low | at least 70 mA | 74.8 mA | 74.5 mA | ss_hot | met |
+| limit_onset_high | at most 120 mA | 110.6 mA | 110.3 mA | ff_cold | met |
+| limit_onset_low_mismatch | at least 70 mA | 84.7 mA | 85.5 mA | tt, 3 sigma | met |
+| limit_onset_high_mismatch | at most 120 mA | 97.6 mA | 97.0 mA | tt, 3 sigma | met |
+| short_circuit | 3 to 20 mA | 6.42 to 12.99 mA | 6.24 to 13.04 mA | ff_hot, ff_cold | met |
+| fold_above_load_line | at least 0 mA | 3.74 mA | 3.78 mA | ss_hot | met |
+| restart | 1.746 to 1.854 V | 1.7987 V | 1.7987 V | ff_hot | met |
+| function_typical, function | 1.746 to 1.854 V | 1.7987 V | 1.7987 V | ff_hot | met |
+| startup_overshoot | at most 1.854 V | 1.8095 V | 1.8096 V | ff_hot | met |
+| startup_stress | at most 5.5 V | 5.502 V | 5.504 V | ff_cold, ff_hot | missed, in signoff/pending |
+| limit_loop_stability | at least 45 deg | 57.2 deg | 57.0 deg | ff_cold | met |
+| model_agreement | at most 8 % | none | none |  | not built (model) |
+| psr_1k (stretch) | at least 50 dB | 51.8 dB | 51.5 dB | ff_hot | met |
+| thermal_trip (stretch) | 135 to 165 C | 155.0 to 160.0 C | 155.0 to 160.0 C | ff, ss | met |
+| thermal_hysteresis (stretch) | at least 20 C | 22.4 C | 21.3 C | ff_cold, tt | met |
+| thermal_release_above_range (own) | at least 125 C | 132.6 C | 132.6 C | ff_cold | met |
+| thermal_restart_125c (own) | 1.746 to 1.854 V | 1.7987 V | 1.7987 V | ff_cold | met |
+| start_current_load (own) | 1.746 to 1.854 V | 1.7985 V | 1.7985 V | ff_hot | met |
+| start_short_circuit (own) | 3 to 20 mA | 3.73 to 12.69 mA | 3.78 to 12.73 mA | ss_hot, ff_cold | met |
+| phase_margin_light (own) | at least 45 deg | 47.1 deg | 48.5 deg | ff_cold | met |
+| vout_no_load (own) | 1.746 to 1.854 V | 1.8067 V | 1.8069 V | ff_hot | met |
+| core_function (ldo_core) | 1.746 to 1.854 V | not run | 1.7987 V | ff_hot | met |
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The drawn core is DRC-clean in Magic and in the kit's KLayout deck and matches its schematic in LVS. Its three planted faults (a sense device at twice its width, the fold level taken from VIN, a finger dropped from a sense device in the layout alone) are each caught. The crossings of the ranges are recorded in [doc/crossings.rst](doc/crossings.rst). Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
-The project needs the sky130A PDK under `$PDK_ROOT`, ngspice (45), and the sign-off command `signoff`, which runs every testbench at every corner and judges each figure against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The measurement code uses Debian's python3-numpy and python3-scipy, and its tests use python3-pytest. `make setup` installs these with apt where they are missing and makes a venv in `build/venv` that sees them.
+The project needs the sky130A PDK under `$PDK_ROOT`, ngspice (45), Magic (the layout script, extraction and DRC), Netgen (LVS), KLayout with its Python module (DRC and the layout picture), and the sign-off command `signoff`, which runs every testbench at every corner and judges each figure against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The measurement code uses Debian's python3-numpy and python3-scipy, and its tests use python3-pytest. `make setup` installs these with apt where they are missing and makes a venv in `build/venv` that sees them.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the main job: set-up, elaboration of the whole netlist, then `signoff run` on every configuration in `signoff/` |
+| `make signoff` | the main job: set-up, elaboration of the whole netlist, the layout, then `signoff run` on every configuration in `signoff/` |
 | `make test` | set-up, then the pytest suite of the measurement code |
+| `make layout` | draws ldo_core into `build/layout/ldo_core.gds` by running `layout/ldo_core.tcl` in Magic in batch |
+| `make picture` | renders the layout into `doc/ldo_core_layout.png` with KLayout's module (`$PYTHON_EXE`) |
+| `make crossings` | every block's testbench at the crossings of the ranges, outside CI, into `build/crossings` |
 
-While working on one testbench, run it at one corner with `signoff sim signoff/marfold.toml BENCH --corner tt` (add `--samples 0` to skip the mismatch rows). CI (`.ci/run`) runs the two commands above and prints `signoff/pending`.
+While working on one testbench, run it at one corner with `signoff sim signoff/marfold.toml BENCH --corner tt` (add `--samples 0` to skip the mismatch rows, `--schematic` to simulate the core's schematic). CI (`.ci/run`) runs `make signoff` and `make test` and prints `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one block a file: bias, refdiv, ota, driver, pass, sense, limiter, divider, thermal; `ldo_core.spice` (the core to be drawn) and `marfold.spice` (the top and its inner level `marfold_split`) |
+| `cells/` | one block a file: bias, refdiv, ota, driver, pass, sense, limiter, divider, thermal; `ldo_core.spice` (the drawn core) and `marfold.spice` (the top and its inner level `marfold_split`) |
+| `layout/` | `ldo_core.tcl`, the Magic script that draws the core from the kit's device generators and places its own wires |
 | `benches/` | one ngspice testbench a figure group, named as in the limits |
-| `signoff/` | the configuration, the locked limits (a copy) and the pending list |
+| `signoff/` | the configurations (`marfold.toml`, `ldo_core.toml`), the locked limits (copies) and the pending list |
+| `crossings/` | the configuration of the crossings run, which CI does not run |
 | `marfold_measure/` | measurement code: raw-file reader, loop gain by Tian's probe, start-up stress checker |
-| `tests/` | pytest tests of the measurement code; `tests/cases/` holds the inputs the project wrote |
-| `doc/` | `design_review.rst` (faults found in the plan and what covers them), `design_notes.rst` (design failures met on the way) |
+| `scripts/` | elaboration check and the layout picture |
+| `tests/` | pytest tests of the measurement code; `tests/cases/` holds the inputs the project wrote, `tests/cases/faults/` the planted faults |
+| `doc/` | `design_review.rst` (faults found in the plan and what covers them), `design_notes.rst` (design failures met on the way), `crossings.rst`, the layout picture |
+
+## Drawn core
+
+`layout/ldo_core.tcl` places every device as a kit generator cell with its own guard ring, in five rows. Gates go up and sources and drains down to bar zones, each net leaves on an m1 escape to an m2 track in a channel above its row, and nets that span rows and the ports run on m1 trunks at the left, where the ports are labelled. Metal 3 and 4 carry the MIM capacitors, which sit over the rows except the OTA's. The sense devices are pass units (W 4, L 0.5) interleaved 1-2-2-1 between dummies, the OTA's pair is P-N-N-P and its loads common-centroid with dummies, the limiter's pairs are A-B-B-A in wells tied to their tails, and R_F is two R_S segments on either side of R_S. The core is 612 by 213 um, most of it the 130 pF lag capacitor.
+
+![ldo_core layout, layers below metal 3](doc/ldo_core_layout.png)
 
 ## Top-level ports
 
@@ -85,5 +102,9 @@ While working on one testbench, run it at one corner with `signoff sim signoff/m
 
 ## Known limitations
 
-- With no load at all, ff_hot and VIN 5.5 V, the driver stage's leakage, multiplied by the pass-to-diode ratio (about 1500 there), exceeds the divider current and VOUT creeps up to about 1.9 V (found in a block testbench of the regulation path run outside CI, schematic). The rows start at 0.1 mA, where VOUT holds. The datasheet will state a minimum load until this is designed out.
-- The OTA's DC gain falls below 60 dB at light load at the fast corners (36 dB at ff_hot and 0.1 mA, from the same block testbench, schematic), because its output sits near 0.35 V there. VOUT accuracy still holds with margin.
+- The feedback divider draws 33 uA and is the regulator's minimum load, so VOUT holds with no external load (1.8069 V after 30 ms at ff_hot, extracted core). It is counted in the quiescent current.
+- A start into a hard short carries the first mirror's current alone until the blanking ends, 85 to 401 mA for at most 3.3 ms (`start_short`, ss_hot at VIN 3.0 V to ff_cold at 5.5 V, schematic), because the first sense mirror's drain cannot follow VOUT below about 1 V and the pass device then carries about 4.4 times its ratio at VIN 5.5 V. No testbench models self-heating, so a thermal trip during such a start is not shown.
+- The OTA's DC gain at no load is below 60 dB at the fast corners (22 dB at ff_hot, 52 dB at ff_cold, from a block AC run outside CI, schematic), because its output sits near its lowest level there. VOUT still holds.
+- The no-load phase margin (48.5 degrees at ff_cold) and the dropout (583.3 mV at ss_cold) are both set by the OTA's lag network and trade against each other, with small margins (extracted core).
+- At ff transistors with high resistors and capacitors, -40 C and VIN 5.5 V, the phase margin at 50 mA and 20 mOhm is 43.3 degrees (`make crossings`, extracted core), below the specification's 45 degrees. It is in `signoff/pending`.
+- startup_stress is 2 to 4 mV over the 5.5 V rating at VIN 5.5 V (see `signoff/pending` and `doc/design_notes.rst`).
