@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 APT_PACKAGES := python3-numpy python3-scipy python3-pytest python3-matplotlib python3-venv
 
-.PHONY: all setup netlist layout picture signoff test pending crossings clean
+.PHONY: all setup netlist layout picture signoff test pending crossings foldback noise surfaces clean
 
 all: netlist
 
@@ -64,3 +64,21 @@ pending:
 
 clean:
 	rm -rf build
+
+# records on the model, outside CI: CSV and PNG into doc/figures
+RECORD_CORNERS := tt_cold tt tt_hot
+RECORD_JOBS ?= 3
+build/records/.done: netlist layout
+	signoff sim records/model.toml model foldback_curve --samples 0 -j $(RECORD_JOBS) --out build/records
+	touch $@
+
+foldback: build/records/.done
+	python3 scripts/records.py foldback --runs build/records --configuration records/model.toml --corners $(RECORD_CORNERS)
+
+noise: build/records/.done
+	python3 scripts/records.py noise --runs build/records --configuration records/model.toml --corners $(RECORD_CORNERS)
+
+SURFACE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+surfaces: netlist layout
+	signoff sim signoff/marfold.toml model --samples 0 -j 5 --out build/surfaces
+	python3 scripts/records.py surfaces --runs build/surfaces --configuration signoff/marfold.toml --corners $(SURFACE_CORNERS)

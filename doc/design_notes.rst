@@ -326,3 +326,31 @@ Limit-loop probe at an onset set by the ceiling (ss transistors, low resistors, 
    probe reads a loop gain of 1e-10 there, which the measurement refuses. The
    onset itself stays in range (``limit``, 109.3 to 110.4 mA). See
    ``doc/crossings.rst``.
+
+Error and noise model
+---------------------
+
+Block sweep of 9.5 minutes (extracted core, tt)
+   The first fixture for the sense ratios forced VOUT and the pass gate and
+   ran a nested DC sweep, which took about a second a point on the whole
+   regulator. ``benches/model/sense.sp`` now ramps the gate in a transient,
+   one 1 ms window for each forced VOUT after the soft-start, and takes 14 s.
+
+Error amplifier noise of 10.9 uV/sqrt(Hz) at 10 Hz (tt, 0.1 mA)
+   A ``.noise`` run at DRIVE in the closed loop refers the driver's and the
+   pass device's noise to the input through the loop gain, so it read three
+   times the amplifier's own. ``benches/model/loop_ac.sp`` opens the loop for
+   AC with 1 GH from FBD to FB and drives FB through 1 F, so DRIVE sees the
+   amplifier alone (3.1 uV/sqrt(Hz) at 10 Hz).
+
+Operating point lost through the 1 GH inductor (tt, 10 mA)
+   The transient start that ngspice falls back to cannot settle through the
+   inductor, and the 10 mA point came out with the loop dead (loop gain of
+   -115 dB at 1 Hz). The closed loop's operating point is now found first
+   (``loop_op.sp``) and handed to the opened loop as ``.nodeset`` lines.
+
+Error amplifier fit without a scale
+   The amplifier's gain A(s) is unchanged when gm, 1/r_o, 1/R_lag and both
+   capacitors scale together, so the first fit wandered to gm of 1e-303 S.
+   The fit now takes R_lag from the core's own resistors and fits the other
+   four (gm 74 uS, C_lag 141 pF at tt, extracted core).

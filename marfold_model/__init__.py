@@ -1,0 +1,1 @@
+"""marfold's error and noise model, built from block simulations of its own netlists."""
