@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 APT_PACKAGES := python3-numpy python3-scipy python3-pytest python3-matplotlib python3-venv
 
-.PHONY: all setup netlist layout picture signoff test pending crossings clean
+.PHONY: all setup netlist layout picture signoff test pending crossings curves start-limit clean
 
 all: netlist
 
@@ -58,6 +58,17 @@ CROSSING_BENCHES := function regulation dropout loop loop_light noload limit fol
 CROSSING_JOBS ?= 4
 crossings: netlist layout
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(CROSSING_JOBS) --out build/crossings
+
+# typical curves for the datasheet and the largest current load that starts,
+# outside CI; CSVs and pictures land in doc/figures/
+CURVE_BENCHES := load_regulation line_regulation startup load_step short loop psr
+curves: netlist layout
+	signoff sim records/curves.toml $(CURVE_BENCHES) --corner tt --samples 0 -j 2 --out build/curves
+	python3 scripts/curves.py curves build/curves/spec doc/figures
+
+start-limit: netlist layout
+	signoff sim records/curves.toml start_limit --samples 0 -j 2 --out build/start_limit
+	python3 scripts/curves.py start-limit build/start_limit/spec doc/figures
 
 pending:
 	@cat signoff/pending
