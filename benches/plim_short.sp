@@ -1,0 +1,40 @@
+* plim_short: power-limit variant, hard output short while running into 36 Ohm, then release, at the corner supply and 5.5 V
+.include ../cells/marfold_plim.spice
+.include pins.inc
+
+.param supply_level={vdd}
+vsupply supply 0 {supply_level}
+rsupply supply vin 0.05
+venable enable_drive 0 pwl(0 0 20u 0 21u 3.0)
+renable enable_drive en 10k
+
+xdut vin 0 vout vref ibias en marfold_plim
+cout vout out_esr 1u
+resr out_esr 0 0.1
+rload vout 0 36
+
+* 10 mOhm short from 3.0 to 4.0 ms, 1 us edges
+vshort short_drive 0 pwl(0 0 3m 0 3.001m 1 4m 1 4.001m 0)
+sshort vout 0 short_drive 0 hard
+.model hard sw vt=0.5 vh=0.1 ron=0.01 roff=1g
+
+.control
+* The corner supply, then 5.5 V if it differs from it
+let corner_vin = @vsupply[dc]
+foreach value 0 5.5
+  let wanted = 1
+  if $value gt 0
+    if abs($value - corner_vin) lt 0.01
+      let wanted = 0
+    else
+      alterparam supply_level = $value
+      reset
+    end
+  end
+  if wanted gt 0
+    tran 1u 7m
+    meas tran vout_restart_v avg v(vout) from=6.6m to=7m
+  end
+end
+.endc
+.end

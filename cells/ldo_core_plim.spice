@@ -1,0 +1,16 @@
+* ldo_core_plim: ldo_core with the power-limit limiter, schematic only
+.subckt ldo_core_plim VIN GND VOUT FB SS GATE LIMIT VTH IB_OTA IB_DRV IB_LIM IB_SNS OFF OFFB BLANK
+
+* error amplifier: soft-start reference against FB
+xota VIN GND SS FB DRIVE IB_OTA ota
+
+* NMOS stage into the diode PMOS on GATE
+xdriver VIN GND DRIVE GATE IB_DRV OFF OFFB driver
+
+* sense mirrors on GATE, drains held at VOUT
+xsense VIN GND GATE VOUT S1 S2 IB_SNS OFF sense
+
+* foldback limiter with the power term, sources into GATE through LIMIT
+xlimiter VIN GND VOUT S1 S2 VTH LIMIT IB_LIM BLANK limiter_plim
+
+.ends ldo_core_plim
