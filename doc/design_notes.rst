@@ -354,3 +354,14 @@ Error amplifier fit without a scale
    capacitors scale together, so the first fit wandered to gm of 1e-303 S.
    The fit now takes R_lag from the core's own resistors and fits the other
    four (gm 74 uS, C_lag 141 pF at tt, extracted core).
+
+Datasheet records
+-----------------
+
+Load-regulation curve off by 0.7 mV (tt, extracted core)
+   A log ramp of the load from 0.1 to 50 mA over 6 ms ended 0.69 to 0.84 mV
+   below the settled 50 mA value, and showed a false 0.14 mV step near
+   0.15 mA, because the lag network's slow tail takes about 100 us. The VIN
+   ramp of the line curve was off by 0.08 to 0.19 mV for the same reason.
+   Both records now hold settled points (loads for 500 us, VIN steps for
+   400 us) and refuse a curve when a point still moves by more than 20 uV.

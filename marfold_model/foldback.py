@@ -47,3 +47,14 @@ def onset_error_pct(model, transistors):
     if np.any(~np.isfinite(model)) or np.any(~np.isfinite(transistors)) or np.any(transistors <= 0):
         raise ValueError("an onset is missing or not positive")
     return float(np.max(np.abs(model - transistors) / transistors) * 100)
+
+
+def power_level(vin, vout, vsg, r_power, i_zero, r_drop):
+    """Power-limit variant's level, POWER = R_P (I_0 - I_D / 4) with I_D = max(VIN - VOUT - VSG, 0) / R_D."""
+    drop_current = np.maximum(np.asarray(vin, dtype=float) - vout - vsg, 0) / r_drop
+    return r_power * (i_zero - drop_current / 4)
+
+
+def power_limit_current(n_sense, v_threshold, r_sense, level):
+    """Power-limit variant's cap, I_lim = N min(V_TH, POWER) / R_S."""
+    return n_sense * np.minimum(v_threshold, level) / r_sense

@@ -180,3 +180,14 @@ def test_bench_without_environment_prints_no_figure(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert bench.main([]) != 0
     assert "=" not in capsys.readouterr().out
+
+
+def test_power_limit_line_and_knee():
+    vin = np.array([3.0, 4.0, 5.5])
+    level = foldback.power_level(vin, 1.71, 1.0, 750e3, 1e-6, 1.43e6)
+    expected = 750e3 * (1e-6 - np.maximum(vin - 2.71, 0) / 1.43e6 / 4)
+    assert np.allclose(level, expected)
+    limit = foldback.power_limit_current(500, 0.6, 3260, level)
+    assert limit[0] == pytest.approx(500 * 0.6 / 3260)
+    slope = (limit[2] - limit[1]) / 1.5
+    assert slope == pytest.approx(-500 * 750e3 / (4 * 1.43e6 * 3260), rel=1e-9)

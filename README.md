@@ -39,7 +39,7 @@ The extracted column comes from `signoff run signoff/marfold.toml` and `signoff 
 | startup_overshoot | at most 1.854 V | 1.8095 V | 1.8096 V | ff_hot | met |
 | startup_stress | at most 5.5 V | 5.502 V | 5.504 V | ff_cold, ff_hot | missed, in signoff/pending |
 | limit_loop_stability | at least 45 deg | 57.2 deg | 57.0 deg | ff_cold | met |
-| model_agreement | at most 8 % | none | none |  | not built (model) |
+| model_agreement | at most 8 % | not run | 3.83 % | ff_hot | met |
 | psr_1k (stretch) | at least 50 dB | 51.8 dB | 51.5 dB | ff_hot | met |
 | thermal_trip (stretch) | 135 to 165 C | 155.0 to 160.0 C | 155.0 to 160.0 C | ff, ss | met |
 | thermal_hysteresis (stretch) | at least 20 C | 22.4 C | 21.3 C | ff_cold, tt | met |
@@ -51,11 +51,15 @@ The extracted column comes from `signoff run signoff/marfold.toml` and `signoff 
 | vout_no_load (own) | 1.746 to 1.854 V | 1.8067 V | 1.8069 V | ff_hot | met |
 | core_function (ldo_core) | 1.746 to 1.854 V | not run | 1.7987 V | ff_hot | met |
 
+The error and noise model in `marfold_model/` takes R_S, R_F and the lag resistor from the core's own extracted resistors, the sense ratios, V_TH and the fold level from a fixture that forces VOUT and the pass gate, and the loop's blocks and the error amplifier's `.noise` from an opened-loop AC run, all at the corner being judged. Its current-limit onset at VIN 3.0 and 5.5 V comes within 2.2 to 3.8% of the transistors' at the five corners (`signoff sim signoff/marfold.toml model`, extracted core). The bench `model` also prints the model's short-circuit current, fold margin, phase margin, load and line regulation and integrated noise, the last marked as an estimate.
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the part's characteristics, typical curves, the limiter's design equations and the application notes.
+
 The drawn core is DRC-clean in Magic and in the kit's KLayout deck and matches its schematic in LVS. Its three planted faults (a sense device at twice its width, the fold level taken from VIN, a finger dropped from a sense device in the layout alone) are each caught. The crossings of the ranges are recorded in [doc/crossings.rst](doc/crossings.rst). Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
-The project needs the sky130A PDK under `$PDK_ROOT`, ngspice (45), Magic (the layout script, extraction and DRC), Netgen (LVS), KLayout with its Python module (DRC and the layout picture), and the sign-off command `signoff`, which runs every testbench at every corner and judges each figure against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The measurement code uses Debian's python3-numpy and python3-scipy, and its tests use python3-pytest. `make setup` installs these with apt where they are missing and makes a venv in `build/venv` that sees them.
+The project needs the sky130A PDK under `$PDK_ROOT`, ngspice (45), Magic (the layout script, extraction and DRC), Netgen (LVS), KLayout with its Python module (DRC and the layout picture), and the sign-off command `signoff`, which runs every testbench at every corner and judges each figure against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The measurement code and the model use Debian's python3-numpy and python3-scipy, the records python3-matplotlib, and the tests python3-pytest. `make setup` installs these with apt where they are missing and makes a venv in `build/venv` that sees them.
 
 ## Commands
 
@@ -66,6 +70,11 @@ The project needs the sky130A PDK under `$PDK_ROOT`, ngspice (45), Magic (the la
 | `make layout` | draws ldo_core into `build/layout/ldo_core.gds` by running `layout/ldo_core.tcl` in Magic in batch |
 | `make picture` | renders the layout into `doc/ldo_core_layout.png` with KLayout's module (`$PYTHON_EXE`) |
 | `make crossings` | every block's testbench at the crossings of the ranges, outside CI, into `build/crossings` |
+| `make curves` | the datasheet's typical curves at tt on the extracted core, outside CI, into `doc/figures/` |
+| `make start-limit` | the largest constant-current load that still starts, at every corner, into `doc/figures/start_limit.csv` |
+| `make foldback` | the foldback I-V curve at -40, 27 and 125 C, model against the extracted core, into `doc/figures/` |
+| `make noise` | the output noise density and its 10 Hz to 100 kHz integral at 1 and 50 mA, an estimate from `.noise` |
+| `make surfaces` | VOUT over VIN and load at the five corners from the model, with the extracted core's operating points |
 
 While working on one testbench, run it at one corner with `signoff sim signoff/marfold.toml BENCH --corner tt` (add `--samples 0` to skip the mismatch rows, `--schematic` to simulate the core's schematic). CI (`.ci/run`) runs `make signoff` and `make test` and prints `signoff/pending`.
 
@@ -73,15 +82,17 @@ While working on one testbench, run it at one corner with `signoff sim signoff/m
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one block a file: bias, refdiv, ota, driver, pass, sense, limiter, divider, thermal; `ldo_core.spice` (the drawn core) and `marfold.spice` (the top and its inner level `marfold_split`) |
+| `cells/` | one block a file: bias, refdiv, ota, driver, pass, sense, limiter, divider, thermal; `ldo_core.spice` (the drawn core) and `marfold.spice` (the top and its inner level `marfold_split`); the power-limit variant's `limiter_plim.spice`, `ldo_core_plim.spice` and `marfold_plim.spice` |
 | `layout/` | `ldo_core.tcl`, the Magic script that draws the core from the kit's device generators and places its own wires |
 | `benches/` | one ngspice testbench a figure group, named as in the limits |
 | `signoff/` | the configurations (`marfold.toml`, `ldo_core.toml`), the locked limits (copies) and the pending list |
 | `crossings/` | the configuration of the crossings run, which CI does not run |
 | `marfold_measure/` | measurement code: raw-file reader, loop gain by Tian's probe, start-up stress checker |
-| `scripts/` | elaboration check and the layout picture |
+| `marfold_model/` | the error and noise model and its command bench `model`; its block testbenches are in `benches/model/` |
+| `records/` | the configurations of the records outside CI (`curves.toml`, `model.toml`) and their testbenches |
+| `scripts/` | elaboration check, the layout picture, and the generators of the curves and model records |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds the inputs the project wrote, `tests/cases/faults/` the planted faults |
-| `doc/` | `design_review.rst` (faults found in the plan and what covers them), `design_notes.rst` (design failures met on the way), `crossings.rst`, the layout picture |
+| `doc/` | `datasheet.md`, `design_review.rst` (faults found in the plan and what covers them), `design_notes.rst` (design failures met on the way), `crossings.rst`, the layout picture, and `figures/` with the generated CSVs and PNGs |
 
 ## Drawn core
 
