@@ -365,3 +365,21 @@ Load-regulation curve off by 0.7 mV (tt, extracted core)
    ramp of the line curve was off by 0.08 to 0.19 mV for the same reason.
    Both records now hold settled points (loads for 500 us, VIN steps for
    400 us) and refuse a curve when a point still moves by more than 20 uV.
+
+Power-limit variant
+-------------------
+
+Limit of 81 mA and 307 mW at VIN 5.5 V (tt, first cut)
+   The power term's current I_0 came from the limiter's L 4 PMOS reference,
+   whose output rose 15% from VIN 3.0 to 5.5 V and cancelled a third of the
+   line's slope. I_0 now has its own turnaround and an L 20 mirror.
+
+Start into a 50 mA constant-current load stalled at 0.97 V (ff_hot, VIN 5.5 V)
+   At low VOUT the power line allows only about 50 mA, so the start stalled on
+   it. ``xpowerblank`` now switches the power term off while the fold is
+   blanked, so only the cap acts during a start.
+
+Cap of 106.6 mA against marfold's 110.6 mA (ff_cold, VIN 3.0 V)
+   The comparator takes the lower of VTH and POWER softly, within about 30 mV
+   of the knee, so the cap near the knee is a little lower than marfold's. It
+   stays inside 70 to 120 mA.

@@ -124,11 +124,11 @@ I_sc = k_sc N_F V_off / R_F = 13.7 mA at VIN 5.5 V (model, tt)
 
 and the transistors' `foldback` bench reads 6.24 to 13.04 mA over the corners. The 36 Ohm load line rises at 27.8 mA/V. The fold line stays above it at every VOUT, with its least margin at VOUT = 0 (13.7 mA in the model at tt), so the regulator restarts from a short. The foldback figure above shows both lines at -40, 27 and 125 C.
 
-The limit loop runs from GATE through a sense device, R_S and the cap comparator back to GATE. Each comparator integrates on its own 2.45 pF MIM capacitor (CAPG and FOLDG), which sets the loop's dominant pole, and drives ten pass units that source up to the driver's 0.6 mA ceiling into GATE. With the regulation loop saturated, Tian's probe at the limiter output reads LIMIT_LOOP_NUMBERS
+The limit loop runs from GATE through a sense device, R_S and the cap comparator back to GATE. Each comparator integrates on its own 2.45 pF MIM capacitor (CAPG and FOLDG), which sets the loop's dominant pole, and drives ten pass units that source up to the driver's 0.6 mA ceiling into GATE. Well below the crossover the loop gain falls at 20 dB per decade from that pole, so the crossover is the DC gain times the pole frequency. With the regulation loop saturated, Tian's probe at the limiter output reads a crossover at 427 kHz with 81.8 degrees of phase margin at the onset and at 903 kHz with 70.0 degrees with VOUT shorted, at both ESR ends (extracted, `limit_loop`, tt). The shorted case crosses higher because the fold loop's gain at a short is larger. The least margin over the corners is 57.0 degrees (ff_cold). The DC gain and the pole are not measured apart.
 
 ## Application notes
 
-**Output capacitor.** Use 1 uF with an ESR from 20 mOhm to 0.5 Ohm. The loop keeps at least 48.5 degrees of phase margin over that range from no load to 50 mA (extracted). The worst case is 50 mA with 20 mOhm at the fast, cold corner. At the crossing of ff transistors with high resistors and capacitors, -40 C and VIN 5.5 V it falls to 43.3 degrees (`make crossings`), which is listed as open.
+**Output capacitor.** Use 1 uF with an ESR from 20 mOhm to 0.5 Ohm. The loop keeps at least 48.5 degrees of phase margin over that range from no load to 50 mA (extracted). At 50 mA and tt the loop crosses over at 608 kHz with 53.7 degrees at 20 mOhm, and at 1.84 MHz with 91.3 degrees at 0.5 Ohm (`make curves`). The model, built from fitted block transfers, gives 591 kHz and 55.8 degrees, and 1.73 MHz and 102.8 degrees (`make surfaces`, tt), because its output network leaves out the poles above a few megahertz. The worst case is 50 mA with 20 mOhm at the fast, cold corner. At the crossing of ff transistors with high resistors and capacitors, -40 C and VIN 5.5 V it falls to 43.3 degrees (`make crossings`), which is listed as open.
 
 **Minimum load.** None is needed. The feedback divider draws 33 uA and is the regulator's own minimum load, so VOUT holds at 1.8069 V with no external load after 30 ms at ff_hot (extracted, `noload`).
 
@@ -169,4 +169,4 @@ With R_P = 750 kOhm, I_0 = 1 uA and R_D = 1.43 MOhm, the line starts near N R_P 
 | Largest pass dissipation at the limit (mW), `plim_limit` | 251.6 | 266.6 | 249.2 | 239.4 | 229.8 |
 | VOUT after a short, 36 Ohm (V), `plim_short` | 1.7989 | 1.7989 | 1.7989 | 1.7987 | 1.7987 |
 
-Its own rows in `signoff/marfold.toml` hold the limit at VIN 5.5 V to at least 50 mA, the dissipation to at most 275 mW (the ceiling and 10% for the corners), the restart and a start into a 50 mA constant-current load to 1.746 to 1.854 V, and the limit loop's phase margin to at least 45 degrees, at every corner.
+Its own rows in `signoff/marfold.toml` hold the limit at VIN 5.5 V to at least 50 mA, the dissipation to at most 275 mW (the ceiling and 10% for the corners), the restart and a start into a 50 mA constant-current load to 1.746 to 1.854 V, and the limit loop's phase margin to at least 45 degrees, at every corner. These rows have no mismatch run. In a 30-sample run at tt outside CI the power term's sigma was about 9% at VIN 5.5 V, so under mismatch the variant can fall below 50 mA at VIN 5.5 V and exceed 275 mW. This is an open item.
