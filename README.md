@@ -49,9 +49,18 @@ The extracted column comes from `signoff run signoff/marfold.toml` and `signoff 
 | start_short_circuit (own) | 3 to 20 mA | 3.73 to 12.69 mA | 3.78 to 12.73 mA | ss_hot, ff_cold | met |
 | phase_margin_light (own) | at least 45 deg | 47.1 deg | 48.5 deg | ff_cold | met |
 | vout_no_load (own) | 1.746 to 1.854 V | 1.8067 V | 1.8069 V | ff_hot | met |
+| model_onset_low (own) | at least 70 mA | not run | 76.9 mA | ss_hot | met |
+| model_onset_high (own) | at most 120 mA | not run | 113.1 mA | ff_cold | met |
+| plim_limit_5v5 (own) | at least 50 mA | 60.3 mA |  | ff_hot | met |
+| plim_power (own) | at most 275 mW | 265.3 mW |  | ss_cold | met |
+| plim_restart (own) | 1.746 to 1.854 V | 1.7987 V |  | ff_cold | met |
+| plim_start_current_load (own) | 1.746 to 1.854 V | 1.7985 V |  | ff_hot | met |
+| plim_phase_margin (own) | at least 45 deg | 57.2 deg |  | ff_cold | met |
 | core_function (ldo_core) | 1.746 to 1.854 V | not run | 1.7987 V | ff_hot | met |
 
 The error and noise model in `marfold_model/` takes R_S, R_F and the lag resistor from the core's own extracted resistors, the sense ratios, V_TH and the fold level from a fixture that forces VOUT and the pass gate, and the loop's blocks and the error amplifier's `.noise` from an opened-loop AC run, all at the corner being judged. Its current-limit onset at VIN 3.0 and 5.5 V comes within 2.2 to 3.8% of the transistors' at the five corners (`signoff sim signoff/marfold.toml model`, extracted core). The bench `model` also prints the model's short-circuit current, fold margin, phase margin, load and line regulation and integrated noise, the last marked as an estimate.
+
+The power-limit variant `marfold_plim` shares every block but the limiter, whose cap falls as VIN - VOUT rises, so the pass device's dissipation at the limit stays near a 250 mW ceiling. It is simulated on its schematic only (the plim rows above, schematic column, sign-off run) and is described in the datasheet.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the part's characteristics, typical curves, the limiter's design equations and the application notes.
 

@@ -4,7 +4,7 @@
 
 marfold is a low-dropout regulator that makes 1.8 V at up to 50 mA from a 3.0 to 5.5 V rail. Its pass device is a 4 mm g5v0d10v5 PMOS, driven as a current mirror of a gate driver that can pull its gate close to ground, so the dropout stays below 600 mV at 50 mA. A two-mirror foldback limiter caps the output near 92 mA and folds a hard short back to a few milliamps, while the fold line stays above the 36 Ohm load line, so the regulator restarts into its full load by itself. A linear soft-start, an undervoltage lockout and a thermal shutdown with hysteresis complete the part. A power-limit variant, `marfold_plim`, is described at the end.
 
-Unless stated otherwise, every figure below comes from the sign-off run of this revision, `signoff run signoff/marfold.toml`, with the drawn core (error amplifier, driver, limiter and sense devices) taken from its extracted layout (capacitance only) and the other blocks from their schematics. This is called "extracted" in the tables. Figures marked "model" come from the Python model in `marfold_model/` (the `model` bench), which takes its parameters from block runs of the same netlists. Noise is an estimate from `.noise`, because ngspice's devices are silent in transient.
+Unless stated otherwise, every figure below comes from the sign-off run, `signoff run signoff/marfold.toml` through `.ci/run` on a clean clone of revision 514e94b (whose circuits are those of this revision), with the drawn core (error amplifier, driver, limiter and sense devices) taken from its extracted layout (capacitance only) and the other blocks from their schematics. This is called "extracted" in the tables. Figures marked "model" come from the Python model in `marfold_model/` (the `model` bench), which takes its parameters from block runs of the same netlists. Noise is an estimate from `.noise`, because ngspice's devices are silent in transient.
 
 ```
  VIN ─┬─────────┬────────────┬──────────────┬────────────────────────┐
@@ -57,24 +57,24 @@ VIN from 3.0 to 5.5 V, load 0.1 to 50 mA, -40 to 125 C, over the five corners tt
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output voltage | over VIN, load and corners | 1.7983 | | 1.8013 | V | extracted, `regulation` |
+| Output voltage | over VIN, load and corners | 1.7983 | 1.7987 to 1.7999 | 1.8013 | V | extracted, `regulation` |
 | Output voltage, mismatch | tt, 30 samples, mean -/+ 3 sigma | 1.7562 | | 1.8412 | V | extracted, `regulation` |
 | Quiescent current | VIN 5 V, no load, tt | | 114.6 | | uA | extracted, `quiescent` |
-| Dropout | 50 mA, VOUT down 2% | | | 583.3 | mV | extracted, `dropout` (ss_cold) |
-| Phase margin | 0.1 to 50 mA, ESR 20 mOhm and 0.5 Ohm | 50.0 | | | deg | extracted, `loop` (ff_cold) |
-| Phase margin, no load and 10 uA | ESR 20 mOhm and 0.5 Ohm | 48.5 | | | deg | extracted, `loop_light` (ff_cold) |
-| Undershoot | 1 to 50 mA in 1 us | | | 26.1 | mV | extracted, `load_step` (ss_hot) |
-| PSR | 1 kHz, 10 mA | 51.5 | | | dB | extracted, `psr` (ff_hot) |
-| Current-limit onset | VOUT down 5%, VIN 3.0, 4.0, 5.5 V | 74.5 | | 110.3 | mA | extracted, `limit` |
+| Dropout | 50 mA, VOUT down 2% | | 507.3 | 583.3 | mV | extracted, `dropout` (ss_cold) |
+| Phase margin | 0.1 to 50 mA, ESR 20 mOhm and 0.5 Ohm | 50.0 | 53.7 | | deg | extracted, `loop` (ff_cold) |
+| Phase margin, no load and 10 uA | ESR 20 mOhm and 0.5 Ohm | 48.5 | 55.6 | | deg | extracted, `loop_light` (ff_cold) |
+| Undershoot | 1 to 50 mA in 1 us | | 18.6 | 26.1 | mV | extracted, `load_step` (ss_hot) |
+| PSR | 1 kHz, 10 mA | 51.5 | 61.1 | | dB | extracted, `psr` (ff_hot) |
+| Current-limit onset | VOUT down 5%, VIN 3.0, 4.0, 5.5 V | 74.5 | 90.3 to 91.6 | 110.3 | mA | extracted, `limit` |
 | Current-limit onset, mismatch | tt, 30 samples, mean -/+ 3 sigma | 85.5 | | 97.0 | mA | extracted, `limit` |
 | Current-limit onset, model | VIN 3.0 and 5.5 V | 76.9 | 92.2 | 113.1 | mA | model, `model` |
 | Model against transistors | onset, larger of VIN 3.0 and 5.5 V | | 2.8 | 3.8 | % | model, `model` |
-| Short-circuit current | VOUT 0 V, VIN 5.5 V | 6.24 | | 13.04 | mA | extracted, `foldback` |
-| Fold line above 36 Ohm load line | VIN 3.0 and 5.5 V | 3.78 | | | mA | extracted, `foldback` (ss_hot) |
-| VOUT after a short is removed | 36 Ohm | 1.7987 | | | V | extracted, `short` |
-| Start-up overshoot | VIN ramps, EN step, no load and 36 Ohm | | | 1.8096 | V | extracted, `startup` (ff_hot) |
-| Limit-loop phase margin | onset and short, both ESR ends | 57.0 | | | deg | extracted, `limit_loop` (ff_cold) |
-| Thermal trip | DC temperature sweep | 155.0 | | 160.0 | C | extracted, `thermal` |
+| Short-circuit current | VOUT 0 V, VIN 5.5 V | 6.24 | 9.59 | 13.04 | mA | extracted, `foldback` |
+| Fold line above 36 Ohm load line | VIN 3.0 and 5.5 V | 3.78 | 4.41 | | mA | extracted, `foldback` (ss_hot) |
+| VOUT after a short is removed | 36 Ohm | 1.7987 | 1.7989 | | V | extracted, `short` |
+| Start-up overshoot | VIN ramps, EN step, no load and 36 Ohm | | 1.8043 | 1.8096 | V | extracted, `startup` (ff_hot) |
+| Limit-loop phase margin | onset and short, both ESR ends | 57.0 | 70.0 | | deg | extracted, `limit_loop` (ff_cold) |
+| Thermal trip | DC temperature sweep | 155.0 | 156.5 | 160.0 | C | extracted, `thermal` |
 | Thermal hysteresis | | 21.3 | | | C | extracted, `thermal` |
 | Output noise, estimate | 10 Hz to 100 kHz, 1 and 50 mA, tt | | 70.5 to 73.0 | | uV rms | model, `make noise` |
 
@@ -162,11 +162,13 @@ I_lim = N min(V_TH, POWER) / R_S
 
 With R_P = 750 kOhm, I_0 = 1 uA and R_D = 1.43 MOhm, the line starts near N R_P I_0 / R_S = 115 mA and falls at N R_P / (4 R_D R_S) = 20 mA/V of VIN, slower than the 36 Ohm load line's 27.8 mA/V, so the fold and restart are unchanged. R_P and R_D are the same res_high_po as R_S, so the line tracks the res corner. The ceiling is 250 mW. At VIN 5.5 V the pass device sees 3.8 V at the limit, and 50 mA there is 190 mW, so 250 mW is about the least ceiling that still delivers 50 mA at VIN 5.5 V at every corner with margin for mismatch. The power term is blanked with the fold during a start.
 
-| Figure (schematic, `signoff sim signoff/marfold.toml`) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (schematic, sign-off run) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Limit at VIN 3.0 V (mA), `plim_limit` | 91.2 | 83.6 | 76.4 | 106.5 | 96.8 |
-| Limit at VIN 5.5 V (mA), `plim_limit` | 66.4 | 70.4 | 65.8 | 62.4 | 60.5 |
-| Largest pass dissipation at the limit (mW), `plim_limit` | 251.6 | 266.6 | 249.2 | 239.4 | 229.8 |
+| Limit at VIN 5.5 V (mA), `plim_limit` | 66.4 | 70.0 | 65.4 | 63.0 | 60.3 |
+| Largest pass dissipation at the limit (mW), `plim_limit` | 251.5 | 265.3 | 247.9 | 238.6 | 228.2 |
 | VOUT after a short, 36 Ohm (V), `plim_short` | 1.7989 | 1.7989 | 1.7989 | 1.7987 | 1.7987 |
+| Least limit-loop phase margin (deg), `plim_loop` | 69.3 | 61.4 | 81.0 | 57.2 | 83.8 |
+
+At VIN 3.0 V the drop is below the knee, and the variant limits at the cap as marfold does.
 
 Its own rows in `signoff/marfold.toml` hold the limit at VIN 5.5 V to at least 50 mA, the dissipation to at most 275 mW (the ceiling and 10% for the corners), the restart and a start into a 50 mA constant-current load to 1.746 to 1.854 V, and the limit loop's phase margin to at least 45 degrees, at every corner. These rows have no mismatch run. In a 30-sample run at tt outside CI the power term's sigma was about 9% at VIN 5.5 V, so under mismatch the variant can fall below 50 mA at VIN 5.5 V and exceed 275 mW. This is an open item.
