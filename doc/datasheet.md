@@ -112,7 +112,7 @@ The first mirror copies the pass current through a sense device at 1/N of the pa
 
 I_cap = N V_TH / R_S
 
-At tt (model run, `make surfaces`) the block runs give R_S = 3260 Ohm (res_high_po, from the core's own netlist), V_TH = 0.6004 V and N = 503.8 at VIN 5.5 V (500.5 at 3.0 V), so I_cap = 92.8 mA (92.2 mA at 3.0 V). The transistors' onset at tt is 90.3 and 91.6 mA. R_S carries the spread: 3891 Ohm at ss_hot gives 76.9 mA and 2731 Ohm at ff_cold gives 113.1 mA.
+At tt (model, the `model` bench of the sign-off run, which `make surfaces` repeats) the block runs give R_S = 3260 Ohm (res_high_po, from the core's own netlist), V_TH = 0.6004 V and N = 503.8 at VIN 5.5 V (500.5 at 3.0 V), so I_cap = 92.8 mA (92.2 mA at 3.0 V). The transistors' onset at tt is 90.3 and 91.6 mA. R_S carries the spread: 3891 Ohm at ss_hot gives 76.9 mA and 2731 Ohm at ff_cold gives 113.1 mA.
 
 The second mirror compares its sense voltage across R_F = 2 R_S with a level that follows VOUT:
 
@@ -128,7 +128,7 @@ The limit loop runs from GATE through a sense device, R_S and the cap comparator
 
 ## Application notes
 
-**Output capacitor.** Use 1 uF with an ESR from 20 mOhm to 0.5 Ohm. The loop keeps at least 48.5 degrees of phase margin over that range from no load to 50 mA (extracted). At 50 mA and tt the loop crosses over at 608 kHz with 53.7 degrees at 20 mOhm, and at 1.84 MHz with 91.3 degrees at 0.5 Ohm (`make curves`). The model, built from fitted block transfers, gives 591 kHz and 55.8 degrees, and 1.73 MHz and 102.8 degrees (`make surfaces`, tt), because its output network leaves out the poles above a few megahertz. The worst case is 50 mA with 20 mOhm at the fast, cold corner. At the crossing of ff transistors with high resistors and capacitors, -40 C and VIN 5.5 V it falls to 43.3 degrees (`make crossings`), which is listed as open.
+**Output capacitor.** Use 1 uF with an ESR from 20 mOhm to 0.5 Ohm. The loop keeps at least 48.5 degrees of phase margin over that range from no load to 50 mA (extracted). At 50 mA and tt the loop crosses over at 608 kHz with 53.7 degrees at 20 mOhm, and at 1.84 MHz with 91.3 degrees at 0.5 Ohm (`make curves`). The model, built from fitted block transfers, gives 591 kHz and 55.8 degrees, and 1.73 MHz and 102.8 degrees (`make surfaces`, tt), because its output network leaves out the poles above a few megahertz. The worst case is 50 mA with 20 mOhm at the fast, cold corner. At the crossing of ff transistors with high resistors and capacitors, -40 C and VIN 5.5 V it falls to 43.3 degrees (`make crossings` at revision 846961c, extracted, same circuits), which is listed as open.
 
 **Minimum load.** None is needed. The feedback divider draws 33 uA and is the regulator's own minimum load, so VOUT holds at 1.8069 V with no external load after 30 ms at ff_hot (extracted, `noload`).
 
@@ -144,11 +144,11 @@ The limit loop runs from GATE through a sense device, R_S and the cap comparator
 
 The bisection resolves 0.78 mA. Each of these sits just below the corner's current-limit onset, and every corner starts 50 mA. A load slightly above the limit ends with VOUT at 2 to 6 mV, held by the cap.
 
-**Starting into a short.** A start into a hard short carries the first mirror's current alone until the blanking ends, 85 to 401 mA for at most 3.3 ms (`start_short`, schematic), because the pass device carries about 4.4 times its ratio against the sense devices at VIN 5.5 V. After the blanking the output folds to 3.78 to 12.73 mA (`start_short`, extracted). No testbench models self-heating.
+**Starting into a short.** A start into a hard short carries the first mirror's current alone until the blanking ends, 85 to 401 mA for at most 3.3 ms (a schematic run of `start_short` made while the blanking was designed, on the circuits of this revision but not repeated in the sign-off run, which judges only the current after the blanking), because the pass device carries about 4.4 times its ratio against the sense devices at VIN 5.5 V. After the blanking the output folds to 3.78 to 12.73 mA (`start_short`, extracted). No testbench models self-heating.
 
 **Thermal shutdown.** A pnp_05v5 sensor trips the off signal between 155 and 160 C and releases 21.3 C lower at the least (extracted, `thermal`). The release lies above 125 C (132.6 C at the least), so a part that tripped restarts anywhere in the operating range. The restart from the tripped state at 125 C reaches 1.7987 V into 36 Ohm (extracted, `thermal`). The sensor's bias depends on EN alone, so a trip never removes the sensor's own current.
 
-**Start-up sequence.** EN above 1.1 V and VIN above the UVLO release the one off signal. The bias comes up, the driver's ceiling source turns on and the soft-start ramps the error amplifier's reference from 0 to VREF with a small current into a MIM capacitor, so VOUT rises in regulation rather than on the fold line. At the end of the ramp SS is tied to VREF. EN low, the UVLO or a thermal trip turn the driver off, pull GATE to VIN and discharge the soft-start, so every restart repeats the ramp. The UVLO thresholds are not measured by a testbench of their own; the `vin_ramp` crossing run (10 ms VIN ramp at ss_cold, `make crossings`) shows VOUT staying below 1.854 V while VIN rises with EN tied to it.
+**Start-up sequence.** EN above 1.1 V and VIN above the UVLO release the one off signal. The bias comes up, the driver's ceiling source turns on and the soft-start ramps the error amplifier's reference from 0 to VREF with a small current into a MIM capacitor, so VOUT rises in regulation rather than on the fold line. At the end of the ramp SS is tied to VREF. EN low, the UVLO or a thermal trip turn the driver off, pull GATE to VIN and discharge the soft-start, so every restart repeats the ramp. The UVLO thresholds are not measured by a testbench of their own; the `vin_ramp` crossing run (10 ms VIN ramp at ss_cold, `make crossings` at revision 846961c, extracted, same circuits) shows VOUT staying below 1.854 V while VIN rises with EN tied to it.
 
 ## Power-limit variant
 
@@ -171,4 +171,4 @@ With R_P = 750 kOhm, I_0 = 1 uA and R_D = 1.43 MOhm, the line starts near N R_P 
 
 At VIN 3.0 V the drop is below the knee, and the variant limits at the cap as marfold does.
 
-Its own rows in `signoff/marfold.toml` hold the limit at VIN 5.5 V to at least 50 mA, the dissipation to at most 275 mW (the ceiling and 10% for the corners), the restart and a start into a 50 mA constant-current load to 1.746 to 1.854 V, and the limit loop's phase margin to at least 45 degrees, at every corner. These rows have no mismatch run. In a 30-sample run at tt outside CI the power term's sigma was about 9% at VIN 5.5 V, so under mismatch the variant can fall below 50 mA at VIN 5.5 V and exceed 275 mW. This is an open item.
+Its own rows in `signoff/marfold.toml` hold the limit at VIN 5.5 V to at least 50 mA, the dissipation to at most 275 mW (the ceiling and 10% for the corners), the restart and a start into a 50 mA constant-current load to 1.746 to 1.854 V, and the limit loop's phase margin to at least 45 degrees, at every corner. These rows have no mismatch run. In a 30-sample run of `plim_limit` at tt outside CI (schematic) the power term's sigma was about 9% at VIN 5.5 V, so under mismatch the variant can fall below 50 mA at VIN 5.5 V and exceed 275 mW. This is an open item.
