@@ -16,7 +16,7 @@ resr out_esr 0 0.1
 vammeter vout short 0
 rshort short 0 0.01
 
-.save i(vammeter) v(xdut.xsplit.blank) v(vin)
+.save i(vammeter) i(vsupply) v(xdut.xsplit.blank) v(vin)
 
 .control
 * The fold is blanked for at most 4 ms after EN rises, so the current is read from 4.2 to 4.5 ms.
@@ -37,6 +37,18 @@ foreach value 0 5.5 3.0
     let isc_ma = shorted*1000
     print isc_ma
 
+    * largest supply current over the whole start, and how long it stays over 150 mA
+    let supply_ma = -i(vsupply)*1000
+    meas tran peak_ma max supply_ma from=0 to=4.52m
+    let above = supply_ma gt 150
+    let last_above = vecmax(time*above)
+    let first_above = vecmin(time*above + (1 - above))
+    let over_ms = 0
+    if last_above > 0
+      let over_ms = (last_above - first_above)*1000
+    end
+    print peak_ma over_ms
+
     * current while blanked and the end of the blanking, which no row judges
     meas tran blanked avg i(vammeter) from=1.02m to=1.52m
     let blanked_ma = blanked*1000
@@ -47,6 +59,11 @@ foreach value 0 5.5 3.0
 
     unlet shorted
     unlet isc_ma
+    unlet peak_ma
+    unlet above
+    unlet last_above
+    unlet first_above
+    unlet over_ms
     unlet blanked
     unlet blanked_ma
     unlet released

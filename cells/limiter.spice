@@ -1,5 +1,5 @@
 * limiter: two-mirror foldback current limit
-.subckt limiter VIN GND VOUT S1 S2 VTH GATE IB BLANK
+.subckt limiter VIN GND VOUT S1 S2 GATE IB VTH BLANK PBIAS
 
 * bias
 * long diode for the 1 uA bias
@@ -17,23 +17,77 @@ xpullup2 FOLDG PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 a
 * one unit, 0.25 uA into the level tap, sets I_sc
 xoffset TAP PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sense resistors
-* R_S 3.26 kOhm, I_cap = 500 x 0.6 V / R_S = 92 mA
-xrsense S1 GND GND sky130_fd_pr__res_high_po_1p41 l=12.95
-* R_F, two R_S segments in series as drawn, so the fold tracks the cap end resistance included
-xrfold1 S2 FMID GND sky130_fd_pr__res_high_po_1p41 l=12.95
-xrfold2 FMID GND GND sky130_fd_pr__res_high_po_1p41 l=12.95
+* threshold and sense resistors
+* Every resistor is one 35 kOhm unit or a group of them. VTH takes a 1 uA copy of the
+* IBIAS pin's current from the bias block through ten units in series, and R_S is twenty in parallel, so
+* I_cap = 500 x 1 uA x 10 x 20 = 100 mA whatever the resistor corner and temperature.
+* VTH 0.35 V
+xrth1 VTH RT1 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth2 RT1 RT2 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth3 RT2 RT3 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth4 RT3 RT4 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth5 RT4 RT5 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth6 RT5 RT6 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth7 RT6 VTB GND sky130_fd_pr__res_high_po_0p69 l=73
+* three units shorted while the fold is blanked or VOUT is low, a 70 mA cap during the
+* soft-start and at a short
+xrth8 VTB RT8 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth9 RT8 RT9 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth10 RT9 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+* 4 um: 1 kOhm or less against the 105 kOhm it shorts
+xthblank VTB BLANK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xthlow VTB VLOW GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* VOUT low
+* VLOW rises once VOUT is below about one NMOS threshold, 0.5 to 0.95 V over the corners,
+* where the fold line is under 60 mA.
+xlowpull VLOW PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlowsense VLOW VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Two diodes stop VLOW near 1.8 V. Rising to VIN in a microsecond at a start, its edge
+* kicked the sense equaliser's nodes below ground.
+xlowclamp1 VLOW VLOW LOWMID GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlowclamp2 LOWMID LOWMID GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.1 pF takes the pull-up's gate edge as the bias starts, which left VLOW 5 mV below ground
+xclow VLOW GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* R_S, 1.75 kOhm
+xrsense1 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense2 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense3 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense4 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense5 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense6 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense7 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense8 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense9 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense10 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense11 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense12 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense13 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense14 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense15 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense16 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense17 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense18 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense19 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense20 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+* R_F = 2 R_S, ten units
+xrfold1 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold2 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold3 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold4 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold5 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold6 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold7 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold8 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold9 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold10 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
 
 * fold level
-* 529 kOhm over 1.18 MOhm, slope 0.69, about 1 uA from VOUT
-xrtop VOUT LEVEL GND sky130_fd_pr__res_high_po_0p35 l=530.7
-xrbottom LEVEL TAP GND sky130_fd_pr__res_high_po_0p35 l=651.3
-* 529 kOhm, 41 mV of offset at LEVEL
-xrtap TAP GND GND sky130_fd_pr__res_high_po_0p35 l=530.7
-* The offset is set for 9 mA at a short with VIN 5.5 V, not from the resistors alone. The sense
-* drains cannot follow VOUT below about 1 V, so at a short the pass sees 1 V more VSD than the sense
-* devices. Impact ionization and DIBL then raise its current against theirs about 3 times at VIN 5.5 V
-* and 1.4 times at 3.0 V, where I_sc is 4.5 mA.
+* 1.04 MOhm over 663 kOhm, slope 0.39, about 1 uA from VOUT
+xrtop VOUT LEVEL GND sky130_fd_pr__res_high_po_0p35 l=1038
+xrbottom LEVEL TAP GND sky130_fd_pr__res_high_po_0p35 l=256
+* 407 kOhm, about 62 mV of offset at LEVEL, I_sc near 8 mA
+xrtap TAP GND GND sky130_fd_pr__res_high_po_0p35 l=407
 
 * cap comparator
 * pair wells tied to the tails
@@ -67,10 +121,30 @@ xpulldown2 FOLDG LIMIT2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.3
 * the two soft comparators add near the corner of the fold line and pull the onset down by 6%.
 * 2.45 pF, dominant pole of the cap loop
 xcompcap VIN CAPG sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* CAPG ceiling
+* Idle, CAPG would rise to VIN, and the comparator would then need about 5 us to bring it
+* back to the output device's threshold. This clamp holds it about one output VSG below VIN,
+* the replica of xrepvin's 50 nA, so the output device idles near 0.1 uA and acts at once.
+xrepsink REPB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrepvin REPA REPA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
+xrepclamp REPB REPB REPA REPA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* matched to xrepclamp, it takes the pull-up's 0.5 uA once CAPG reaches REPA
+xclamp GND REPB CAPG CAPG sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+* fast path
+* A short while running lifts S1 far past VTH within a microsecond, and this device then
+* discharges CAPG with milliamps instead of the comparator's 0.5 uA. At the cap S1 is
+* 0.35 V, well under its threshold, so it leaks nothing into the cap loop.
+xfast CAPG S1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * ten pass units source 0.6 mA at VSG 1.5 V and leak under 1 nA at 125 C
 xoutcap GATE CAPG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10
 * 2.45 pF, dominant pole of the fold loop
 xcompfold VIN FOLDG sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* fast path of the fold
+* With VOUT low the fold holds S2 at LEVEL, under 0.3 V, so this device is off unless
+* a short has just lifted S2 past its threshold. The switch sits on top, so the node
+* between them rests at ground and not below it while the switch is off.
+xfast2on FOLDG VLOW FASTS GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfast2 FASTS S2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * same as the cap output
 xoutfold GATE FOLDG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10
 

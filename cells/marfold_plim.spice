@@ -12,7 +12,7 @@ xbias VIN GND IBIAS EN HOT OFF OFFB IB_OTA IB_DRV IB_LIM IB_SNS IB_SS IB_TH bias
 * The soft-start clamp reads FB on the error amplifier's side. Its leakage at
 * 125 C is a second, positive path from FB to VOUT, and a loop probe must see
 * both paths.
-xrefdiv VIN GND VREF OFF FB SS VTH VTRIP VREL IB_SS BLANK refdiv
+xrefdiv VIN GND VREF OFF FB SS VTRIP VREL IB_SS BLANK refdiv
 
 * thermal shutdown, biased from EN alone
 xthermal VIN GND VTRIP VREL HOT IB_TH thermal

@@ -1,11 +1,11 @@
 * marfold reference taps and soft-start
-.subckt refdiv VIN GND VREF OFF FB SS VTH VTRIP VREL IB_SS BLANK
+.subckt refdiv VIN GND VREF OFF FB SS VTRIP VREL IB_SS BLANK
 
 * tap string
 * 1.6 MOhm keeps the VREF load at 0.75 uA (0.88 uA at low res)
-xrs4 VREF VTH GND sky130_fd_pr__res_high_po_0p35 l=800
-* VTH 0.600 V for the limiter
-xrs3 VTH VREL GND sky130_fd_pr__res_high_po_0p35 l=181
+xrs4 VREF upper GND sky130_fd_pr__res_high_po_0p35 l=800
+* 0.600 V
+xrs3 upper VREL GND sky130_fd_pr__res_high_po_0p35 l=181
 * VREL 0.464 V, release near 135 C
 xrs2 VREL VTRIP GND sky130_fd_pr__res_high_po_0p35 l=61
 * VTRIP 0.418 V, trip near 158 C

@@ -1,32 +1,35 @@
-* sense: current sense mirrors with drain-following cascodes
-.subckt sense VIN GND SGATE VOUT S1 S2 IB OFF
+* sense: current sense mirrors with drain-equalising cascodes
+.subckt sense VIN GND SGATE VOUT S1 S2 PBIAS
 
-* cascode bias
-* The follower and both cascodes sit in wells of their own, tied to their sources. With the wells
-* on VIN their VSG rises to about 1.9 V and CASC would have to go below ground.
-* long diode for the 1 uA bias
-xbias IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* three units, 3 uA
-xsink CASC IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
-* 3 uA in 3 um, the cascodes' 1 uA/um at the 92 mA onset
-xfollow CASC CASC VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* Holds CASC at ground while OFF. With the sink and the follower both off, D1 and D2
-* discharging through the cascodes at a fast VIN ramp pulled the floating CASC 0.18 V below
-* ground (extracted core, ff_hot).
-xhold CASC OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* equaliser reference
+* Each sense drain is held at VOUT by a common-gate stage that compares it with this
+* diode on VOUT and drives an NMOS cascode below it. An NMOS can pull the drain down to
+* within a few tens of millivolts of the sense resistor, so the drain follows VOUT down
+* to a short, where a PMOS cascode stopped a threshold above ground.
+* one 0.25 uA limiter bias unit
+xeqbias EQG PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xeqref EQG EQG VOUT GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.5 pF to VOUT. EQG then follows a short at once, and the bias start's edge on PBIAS,
+* which left it 19 mV below ground with VOUT at 0 V, is divided down.
+xceq EQG VOUT sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * first mirror
 * 2 of the pass's 1000 units, N = 500
 xsense1a D1 SGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsense1b D1 SGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 12 x 15 um carries 184 uA at 1 uA/um, so D1 sits at VOUT at the onset
-xcascode1 S1 CASC D1 D1 sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=12 m=12
+* matched to xeqref, so D1 settles where both carry the same 0.25 uA
+xeq1 X1 EQG D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xeqload1 X1 PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W/L 4, so at the cap its gate sits above VOUT and xeq1 keeps its headroom.
+* With its gate near VIN at a short it drops under 0.1 V at the cap current.
+xcascode1 D1 X1 S1 GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * second mirror
-* 2 of the pass's 1000 units, N = 500
+* same as the first
 xsense2a D2 SGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsense2b D2 SGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* same as the first cascode
-xcascode2 S2 CASC D2 D2 sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=12 m=12
+xeq2 X2 EQG D2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xeqload2 X2 PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode2 D2 X2 S2 GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends sense
