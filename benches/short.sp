@@ -18,6 +18,8 @@ vshort short_drive 0 pwl(0 0 3m 0 3.001m 1 4m 1 4.001m 0)
 sshort vout 0 short_drive 0 hard
 .model hard sw vt=0.5 vh=0.1 ron=0.01 roff=1g
 
+.save v(vout) i(vsupply)
+
 .control
 * The corner supply, then 5.5 V if it differs from it
 let corner_vin = @vsupply[dc]
@@ -34,6 +36,21 @@ foreach value 0 5.5
   if wanted gt 0
     tran 1u 7m
     meas tran vout_restart_v avg v(vout) from=6.6m to=7m
+
+    * the short itself and the restart, which no row judges
+    let supply_ma = -i(vsupply)*1000
+    meas tran short_peak_ma max supply_ma from=3m to=4m
+    let during = (time ge 3m)*(time le 4m)
+    let above = (supply_ma gt 150)*during
+    let last_above = vecmax(time*above)
+    let first_above = vecmin(time*above + (1 - above))
+    let short_over_us = 0
+    if last_above > 0
+      let short_over_us = (last_above - first_above)*1e6
+    end
+    meas tran restart_peak_v max v(vout) from=4m to=7m
+    print short_peak_ma short_over_us restart_peak_v
+    destroy all
   end
 end
 .endc

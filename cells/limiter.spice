@@ -41,7 +41,8 @@ xthlow VTB VLOW GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1
 * VOUT low
 * VLOW rises once VOUT is below about one NMOS threshold, 0.5 to 0.95 V over the corners,
 * where the fold line is under 60 mA.
-xlowpull VLOW PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two units, 0.5 uA, so VLOW rises within a few hundred nanoseconds of a short
+xlowpull VLOW PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 xlowsense VLOW VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Two diodes stop VLOW near 1.8 V. Rising to VIN in a microsecond at a start, its edge
 * kicked the sense equaliser's nodes below ground.
@@ -86,7 +87,7 @@ xrfold10 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
 * 1.04 MOhm over 663 kOhm, slope 0.39, about 1 uA from VOUT
 xrtop VOUT LEVEL GND sky130_fd_pr__res_high_po_0p35 l=1038
 xrbottom LEVEL TAP GND sky130_fd_pr__res_high_po_0p35 l=256
-* 407 kOhm, about 62 mV of offset at LEVEL, I_sc near 8 mA
+* 407 kOhm, about 62 mV of offset at LEVEL, I_sc near 10 mA
 xrtap TAP GND GND sky130_fd_pr__res_high_po_0p35 l=407
 
 * cap comparator
@@ -137,8 +138,9 @@ xclamp GND REPB CAPG CAPG sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0
 xfast CAPG S1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * ten pass units source 0.6 mA at VSG 1.5 V and leak under 1 nA at 125 C
 xoutcap GATE CAPG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10
-* 2.45 pF, dominant pole of the fold loop
-xcompfold VIN FOLDG sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* 5 pF, dominant pole of the fold loop. At 2.45 pF the fold loop kept 44.6 degrees at a
+* short (ff_cold), with its crossover at 3.3 MHz among the sense equalisers' poles.
+xcompfold VIN FOLDG sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * fast path of the fold
 * With VOUT low the fold holds S2 at LEVEL, under 0.3 V, so this device is off unless
 * a short has just lifted S2 past its threshold. The switch sits on top, so the node

@@ -1,5 +1,5 @@
 * limiter_plim: two-mirror foldback limiter whose cap falls with dropout
-.subckt limiter_plim VIN GND VOUT S1 S2 VTH GATE IB BLANK
+.subckt limiter_plim VIN GND VOUT S1 S2 GATE IB VTH BLANK PBIAS
 
 * bias
 * long diode for the 1 uA bias
@@ -17,41 +17,111 @@ xpullup2 FOLDG PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 a
 * one unit, 0.25 uA into the level tap, sets I_sc
 xoffset TAP PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sense resistors
-* R_S 3.26 kOhm, I_cap = 500 x 0.6 V / R_S = 92 mA
-xrsense S1 GND GND sky130_fd_pr__res_high_po_1p41 l=12.95
-* R_F, two R_S segments in series as drawn, so the fold tracks the cap end resistance included
-xrfold1 S2 FMID GND sky130_fd_pr__res_high_po_1p41 l=12.95
-xrfold2 FMID GND GND sky130_fd_pr__res_high_po_1p41 l=12.95
+* threshold and sense resistors
+* Every resistor is one 35 kOhm unit or a group of them. VTH takes a 1 uA copy of the
+* IBIAS pin's current from the bias block through ten units in series, and R_S is twenty in parallel, so
+* I_cap = 500 x 1 uA x 10 x 20 = 100 mA whatever the resistor corner and temperature.
+* VTH 0.35 V
+xrth1 VTH RT1 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth2 RT1 RT2 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth3 RT2 RT3 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth4 RT3 RT4 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth5 RT4 RT5 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth6 RT5 RT6 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth7 RT6 VTB GND sky130_fd_pr__res_high_po_0p69 l=73
+* three units shorted while the fold is blanked or VOUT is low, a 70 mA cap during the
+* soft-start and at a short
+xrth8 VTB RT8 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth9 RT8 RT9 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrth10 RT9 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+* 4 um: 1 kOhm or less against the 105 kOhm it shorts
+xthblank VTB BLANK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xthlow VTB VLOW GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* VOUT low
+* VLOW rises once VOUT is below about one NMOS threshold, 0.5 to 0.95 V over the corners,
+* where the fold line is under 60 mA.
+* two units, 0.5 uA, so VLOW rises within a few hundred nanoseconds of a short
+xlowpull VLOW PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+xlowsense VLOW VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Two diodes stop VLOW near 1.8 V. Rising to VIN in a microsecond at a start, its edge
+* kicked the sense equaliser's nodes below ground.
+xlowclamp1 VLOW VLOW LOWMID GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlowclamp2 LOWMID LOWMID GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.1 pF takes the pull-up's gate edge as the bias starts, which left VLOW 5 mV below ground
+xclow VLOW GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* R_S, 1.75 kOhm
+xrsense1 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense2 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense3 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense4 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense5 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense6 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense7 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense8 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense9 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense10 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense11 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense12 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense13 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense14 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense15 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense16 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense17 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense18 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense19 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrsense20 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+* R_F = 2 R_S, ten units
+xrfold1 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold2 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold3 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold4 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold5 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold6 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold7 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold8 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold9 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrfold10 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
 
 * fold level
-* 529 kOhm over 1.18 MOhm, slope 0.69, about 1 uA from VOUT
-xrtop VOUT LEVEL GND sky130_fd_pr__res_high_po_0p35 l=530.7
-xrbottom LEVEL TAP GND sky130_fd_pr__res_high_po_0p35 l=651.3
-* 529 kOhm, 41 mV of offset at LEVEL
-xrtap TAP GND GND sky130_fd_pr__res_high_po_0p35 l=530.7
-* The offset is set for 9 mA at a short with VIN 5.5 V, not from the resistors alone. The sense
-* drains cannot follow VOUT below about 1 V, so at a short the pass sees 1 V more VSD than the sense
-* devices. Impact ionization and DIBL then raise its current against theirs about 3 times at VIN 5.5 V
-* and 1.4 times at 3.0 V, where I_sc is 4.5 mA.
+* 1.04 MOhm over 663 kOhm, slope 0.39, about 1 uA from VOUT
+xrtop VOUT LEVEL GND sky130_fd_pr__res_high_po_0p35 l=1038
+xrbottom LEVEL TAP GND sky130_fd_pr__res_high_po_0p35 l=256
+* 407 kOhm, about 62 mV of offset at LEVEL, I_sc near 10 mA
+xrtap TAP GND GND sky130_fd_pr__res_high_po_0p35 l=407
 
 * power term
 * The cap comparator compares S1 with the lower of VTH and POWER, and POWER falls as
 * VIN - VOUT rises: POWER = R_P (I_0 - I_D / 4) with I_D = (VIN - VOUT - VSG) / R_D.
 * The ceiling is 250 mW. That is about the least that still gives 50 mA at VIN 5.5 V
-* (3.8 V across the pass at the limit, 190 mW) at every corner, with about 20% to spare
-* at the weakest one (ff_hot) for mismatch.
+* (3.8 V across the pass at the limit, 190 mW) at every corner.
+* The line is kept flat. Below the cap the sense drains sit up to 0.3 V under VOUT, and
+* with the comparator's offsets at S1 near 0.2 V the limit at VIN 5.5 V comes out 25% low
+* at ff_hot but 7% at ss_cold. A line from 115 mA at 20 mA/V spread from 47 to 70 mA there
+* over the corners, wider than the window between 50 mA and 275 mW.
 * I_0, 1 uA, has a turnaround and an L 20 mirror of its own. Taken from PBIAS (L 4) it
 * rose 15% from VIN 3.0 to 5.5 V and cancelled a third of the line's slope.
 xpowerturn POWERG IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpowerdiode POWERG POWERG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpowerbias POWER POWERG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* R_P 750 kOhm, the material of R_S, so the line starts near 117 mA at every corner
-xrpower POWER GND GND sky130_fd_pr__res_high_po_0p35 l=753
-* R_D 1.43 MOhm, a slope of 20 mA/V, about 1.5 uA at VIN 5 V. The slope is kept below the
-* 36 Ohm load line's 27.8 mA/V at every corner, so the line stays above the load line at
-* every VOUT while the output restarts at VIN 5.5 V.
-xrdrop VIN DROPS GND sky130_fd_pr__res_high_po_0p35 l=1431
+* R_P, 8.5 units (297.5 kOhm), so the line starts at 500 x 1 uA x 8.5 x 20 = 85 mA at every
+* resistor corner. That is under the 100 mA cap, so POWER sets the limit at every VIN once
+* the start is done.
+xrpower1 POWER RP1 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrpower2 RP1 RP2 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrpower3 RP2 RP3 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrpower4 RP3 RP4 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrpower5 RP4 RP5 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrpower6 RP5 RP6 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrpower7 RP6 RP7 GND sky130_fd_pr__res_high_po_0p69 l=73
+xrpower8 RP7 RP8 GND sky130_fd_pr__res_high_po_0p69 l=73
+* half a unit
+xrpower9 RP8 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+xrpower10 RP8 GND GND sky130_fd_pr__res_high_po_0p69 l=73
+* R_D 3.3 MOhm, about 0.65 uA at VIN 5 V. POWER then falls 23 mV per volt of dropout, a
+* slope of 6.4 mA/V, far below the 36 Ohm load line's 27.8 mA/V, so the line stays above
+* the load line at every VOUT while the output restarts at VIN 5.5 V.
+xrdrop VIN DROPS GND sky130_fd_pr__res_high_po_0p35 l=3300
 * Its source sits one VSG above VOUT, the knee of the line. The well is on the source,
 * so the knee does not move with VIN.
 xdrop DROPD VOUT DROPS DROPS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,7 +130,7 @@ xdropdiode DROPD DROPD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58
 xdropsink POWER DROPD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The power term is blanked with the fold, so only the cap acts during a start. A start
 * into a load that draws 50 mA at any VOUT otherwise stalled near 1 V at VIN 5.5 V (ff_hot).
-* minimum size, sinks I_D, at most 3 uA
+* minimum size, sinks I_D, under 2 uA
 xpowerblank DROPD BLANK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cap comparator
@@ -97,10 +167,31 @@ xpulldown2 FOLDG LIMIT2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.3
 * the two soft comparators add near the corner of the fold line and pull the onset down by 6%.
 * 2.45 pF, dominant pole of the cap loop
 xcompcap VIN CAPG sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* CAPG ceiling
+* Idle, CAPG would rise to VIN, and the comparator would then need about 5 us to bring it
+* back to the output device's threshold. This clamp holds it about one output VSG below VIN,
+* the replica of xrepvin's 50 nA, so the output device idles near 0.1 uA and acts at once.
+xrepsink REPB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrepvin REPA REPA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
+xrepclamp REPB REPB REPA REPA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* matched to xrepclamp, it takes the pull-up's 0.5 uA once CAPG reaches REPA
+xclamp GND REPB CAPG CAPG sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+* fast path
+* A short while running lifts S1 far past VTH within a microsecond, and this device then
+* discharges CAPG with milliamps instead of the comparator's 0.5 uA. At the cap S1 is
+* 0.35 V, well under its threshold, so it leaks nothing into the cap loop.
+xfast CAPG S1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * ten pass units source 0.6 mA at VSG 1.5 V and leak under 1 nA at 125 C
 xoutcap GATE CAPG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10
-* 2.45 pF, dominant pole of the fold loop
-xcompfold VIN FOLDG sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* 5 pF, dominant pole of the fold loop. At 2.45 pF the fold loop kept 44.6 degrees at a
+* short (ff_cold), with its crossover at 3.3 MHz among the sense equalisers' poles.
+xcompfold VIN FOLDG sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* fast path of the fold
+* With VOUT low the fold holds S2 at LEVEL, under 0.3 V, so this device is off unless
+* a short has just lifted S2 past its threshold. The switch sits on top, so the node
+* between them rests at ground and not below it while the switch is off.
+xfast2on FOLDG VLOW FASTS GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfast2 FASTS S2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * same as the cap output
 xoutfold GATE FOLDG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10
 

@@ -18,7 +18,7 @@ xrefdiv VIN GND VREF OFF FB SS VTRIP VREL IB_SS BLANK refdiv
 xthermal VIN GND VTRIP VREL HOT IB_TH thermal
 
 * core with the power-limit limiter
-xcore VIN GND VOUT FB SS GATE LIMIT VTH IB_OTA IB_DRV IB_LIM IB_SNS OFF OFFB BLANK ldo_core_plim
+xcore VIN GND VOUT FB SS GATE LIMIT IB_OTA IB_DRV IB_LIM IB_SNS OFF OFFB BLANK ldo_core_plim
 
 * pass array, schematic with estimated wire loads
 xpass VIN_PASS GATE_PASS VOUT_PASS pass

@@ -23,6 +23,10 @@ xeqload1 X1 PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0
 * W/L 4, so at the cap its gate sits above VOUT and xeq1 keeps its headroom.
 * With its gate near VIN at a short it drops under 0.1 V at the cap current.
 xcascode1 D1 X1 S1 GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* A small copy of the pass current into X1. At a short the GATE kick lifts the current
+* tenfold and D1 to near VIN, and X1 would otherwise follow on 0.25 uA, about a microsecond.
+* About 0.8 uA at 50 mA, which moves D1 only tens of millivolts below VOUT.
+xboost1 X1 SGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second mirror
 * same as the first
@@ -31,5 +35,6 @@ xsense2b D2 SGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as
 xeq2 X2 EQG D2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xeqload2 X2 PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcascode2 D2 X2 S2 GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xboost2 X2 SGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends sense

@@ -110,13 +110,79 @@ Start into a constant-current load held near 0 V (tt, VIN 3.0 V)
    its capacitor, compared with VREF, and ends the blanking 2.17 to 3.27 ms
    after EN rises (``start_short``, five corners).
 
-Pass current of up to 401 mA while the fold is blanked (ff_cold, VIN 5.5 V)
+Pass current of up to 510 mA while the fold is blanked (ff_cold, VIN 5.5 V)
    In a start into a hard short only the first mirror limits until the
-   blanking ends. The cap loop does regulate there (S1 at 0.59 V), but the
-   sense drains sit near 1.25 V while the pass drain is at 0 V, and at VIN
-   5.5 V the pass device's extra VSD raises its current against the sense
-   devices' about 4.4 times (``start_short``). This is not mended. The current
-   is 85 to 401 mA for at most 3.3 ms and is stated in the README.
+   blanking ends. The cap loop did regulate there (S1 at 0.59 V), but the PMOS
+   sense cascodes held the sense drains near 1.25 V while the pass drain sat at
+   0 V. At VSD 5.5 V a pass unit carries 1.3 times its current at 5.3 V and
+   about 4 times its current at 4.25 V (a DC sweep of one W 4, L 0.5 unit at
+   ff, -40 C), so the pass device ran at 4 to 5 times its ratio against the
+   sense devices. The VIN current peaked at 510 mA and stayed above 400 mA for
+   about 2 ms (``start_short``, ff_cold, on the core as it was). The sense
+   cascodes are now NMOS devices driven by a common-gate equaliser that holds
+   each sense drain at VOUT, so the drains follow a short down to within
+   about 50 mV of the sense resistor. The threshold moved from 0.6 to 0.35 V
+   so that the resistor's own drop, and with it the drain's floor, is smaller.
+   While BLANK is high or VOUT is low the cap is 70 mA (three of the ten
+   threshold units shorted). The start into a short then peaks at 104 mA
+   (``start_short``, schematic, five corners).
+
+Onset 79.7 mA at ss_hot with the threshold from the bias current
+   With V_TH a tap of VREF, I_cap = N V_TH / R_S followed R_S's corner and
+   temperature (74.5 mA at ss_hot to 110.3 mA at ff_cold). V_TH is now the
+   IB_SNS line (1 uA) through ten 35 kOhm units, and R_S is a group of the
+   same units in parallel, so the cap is 500 x 1 uA times the unit count
+   ratio. With eighteen units in R_S (90 mA) the onset read 79.7 to 87.7 mA
+   (``limit``, schematic), below the 80 mA we keep for mismatch at ss_hot.
+   Twenty units (100 mA) give 88.5 to 97.3 mA.
+
+VIN current of 145 mA as the blanking ended (ff_cold, VIN 5.5 V)
+   With the cap lowered by BLANK alone, the end of the blanking raised the cap
+   from 70 to 100 mA before the fold comparator had pulled FOLDG down, and the
+   sense reading at VOUT = 0 is still about 1.3 times low. VLOW, a VOUT-low
+   detector, now keeps the cap at 70 mA while VOUT is below about one NMOS
+   threshold, so the fold takes over from 90 mA.
+
+VIN current of 145 mA as the driver first turned on (ff_cold, VIN 5.5 V)
+   Idle, CAPG sat at VIN. When the OTA first pulled GATE down at a start into a
+   short, the cap comparator's 0.5 uA needed about 5 us to bring CAPG to the
+   output device's threshold, and the current overshot the 70 mA cap to
+   145 mA. A replica clamp now holds CAPG about one output VSG below VIN, so
+   the output device idles near 0.1 uA and acts at once (peak 96 mA).
+
+Phase margin of 34 degrees at 0.1 mA with the CAPG clamp (ff_cold)
+   The first clamp idled the cap output device at 0.6 uA. The driver then
+   carried that current at no load, and the OTA's output moved up into a range
+   of higher gain, which put the crossover at 103 kHz. The clamp's replica
+   current is now 50 nA, and the margin is back at 56.5 degrees
+   (``loop``, schematic).
+
+Short while running above 150 mA for 4.6 to 5.6 us
+   From 50 mA into 36 Ohm, a 10 mOhm short with a 100 ns edge pulled GATE down
+   0.66 V through the pass device's C_gd, and the VIN current peaked at 0.4 to
+   1.1 A (``short_fast``). Each comparator integrates about 0.5 uA into its
+   capacitor, so CAPG needed microseconds to move. An NMOS from CAPG with its
+   gate on S1 took it to 1.4 to 3.7 us. Its threshold is 0.55 to 0.95 V over
+   the corners, against the 0.35 V threshold, so it lets go near twice the
+   cap. A second one on S2 into FOLDG is switched on by VLOW. With VOUT low
+   the fold holds S2 under 0.3 V, so that device can have a threshold close to
+   the fold's working range without ever acting in it. The time above 150 mA
+   is now 0.34 to 0.71 us (``short_fast``, schematic).
+
+Start-up stress of 5.559 V with the VOUT-low switch below it (ff_cold)
+   The fast path's switch sat under the S2 device, and its source node floated
+   60 mV below ground while VLOW was low. The switch is now on top. VLOW itself
+   snapped from 0 V to VIN within a microsecond as the limiter's bias came up,
+   and kicked EQG 19 mV and VLOW 5 mV below ground. VLOW is clamped near 1.8 V
+   by two NMOS diodes and has 0.1 pF to ground, and EQG has 0.5 pF to VOUT.
+   The equaliser outputs X1 and X2 still rise 3 to 12 mV above VIN as the
+   soft-start begins (``startup``, schematic), which stays open with the row.
+
+Fold loop margin of 44.6 degrees at a short (ff_cold)
+   With the sense drains following VOUT, the fold loop at a short crossed over
+   at 3.3 MHz, among the poles of the sense equalisers. The fold capacitor is
+   now 5 pF, which puts the crossover near 1.9 MHz with 63 degrees
+   (``limit_loop``, schematic).
 
 Extracted core simulated four times slower
    Every finger drawn is a device of its own in the extracted netlist, and the

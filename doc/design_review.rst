@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it, working concrete cases by hand from the kit's model cards. A second reading
 of the plan and the specification added cases 10 to 12, and a review of the
-first transistor-level design added cases 13 to 19. Each case below held
+first transistor-level design added cases 13 to 19. A review of the limiter at
+its fault edges on the extracted core added cases 20 to 23. Each case below held
 for the plan as written. The table gives the failing case, its severity, the
 fix taken into the design and the testbench or run that covers it. Rows are
 named as in ``signoff/marfold.limits.toml``.
@@ -237,3 +238,62 @@ named as in ``signoff/marfold.limits.toml``.
        redrawn channel (see the design notes).
      - Row ``startup_stress``, unmet and in ``signoff/pending`` with its best
        figure.
+   * - 20
+     - ff_cold, VIN 5.5 V, EN rising into a 10 mOhm short: the VIN current
+       peaked at 510 mA 0.26 ms after EN and stayed near 414 mA until the
+       blanking ended near 2.2 ms (256 mA at tt, 104 mA at ss_hot). The
+       blanking removed the fold entirely, and the PMOS sense cascodes held
+       the sense drains near 1.25 V while the pass drain sat at 0 V, so the
+       pass device ran at 4 to 5 times its ratio.
+     - serious
+     - NMOS sense cascodes driven by a common-gate equaliser that holds each
+       sense drain at VOUT down to a short, a threshold of 0.35 V so that the
+       drain's floor is low, a 70 mA cap while BLANK is high or VOUT is low,
+       and a clamp that keeps CAPG near the output device's threshold so
+       the cap acts at once.
+     - Row ``start_short_peak`` (``start_short``, largest VIN current from EN
+       to the end of the run, at most 150 mA, corner supply and VIN 5.5 and
+       3.0 V, which also prints the time above 150 mA), with
+       ``start_short_circuit`` and ``start_current_load`` at every corner.
+   * - 21
+     - ff_cold, VIN 5.5 V, running at 50 mA into 36 Ohm, a 10 mOhm short with
+       a 100 ns edge: the VIN current peaked at 1094 mA and stayed above
+       150 mA for 4.65 us (410 mA and 5.6 us at tt). VOUT's fall coupled
+       through the pass device's C_gd onto GATE, and each limiter comparator
+       integrates about 0.5 uA into its capacitor.
+     - serious
+     - Two fast paths that do not integrate. An NMOS with its gate on S1
+       discharges CAPG once S1 passes its threshold, and one with its gate on
+       S2 discharges FOLDG, switched on by VLOW while VOUT is low. The fold
+       capacitor went to 5 pF for the fold loop's margin at a short.
+     - Row ``short_fast_time`` (``short_fast``, time above 150 mA, at most
+       1 us, corner supply and VIN 5.5 V, which also prints the peak), with
+       ``limit_loop_stability``, ``phase_margin`` and ``undershoot`` at every
+       corner. ``short`` prints the peak and the time above 150 mA of its
+       1 us short too.
+   * - 22
+     - ss_hot, 10 mismatch samples: the onset's mean less three sigma was
+       70.46 mA. I_cap = N V_TH / R_S followed R_S's absolute corner while
+       V_TH was a divided copy of the reference, so the onset spanned 74.5 to
+       110.3 mA over the corners and the tt mismatch rows did not reach the
+       ends.
+     - serious
+     - V_TH is the IB_SNS line (a 1 uA copy of the IBIAS pin current)
+       through ten 35 kOhm units, and R_S is twenty of the same units in
+       parallel, so I_cap = 500 x 1 uA x 10 x 20 = 100 mA at every resistor
+       corner and temperature. The units are drawn as one interleaved array.
+     - Rows ``limit_onset_centred_low`` and ``limit_onset_centred_high``
+       (80 to 110 mA at every corner), ``limit_onset_low_mismatch_ss_hot``
+       and ``limit_onset_high_mismatch_ff_cold`` (30 samples, three sigma,
+       the specification's 70 and 120 mA).
+   * - 23
+     - The fold's margin over the 36 Ohm load line (3.78 mA at ss_hot) and the
+       short-circuit current after a start into a short (3.78 mA at ss_hot,
+       against 3 mA) had no mismatch run, and both are small currents at low
+       current density.
+     - moderate
+     - The equalised sense drains remove the short-circuit current's
+       dependence on VIN, and the fold offset was set for about 10 mA at
+       every corner.
+     - Rows ``fold_above_load_line_mismatch`` and ``short_circuit_mismatch``
+       (30 samples, three sigma, ss_hot and ff_cold).

@@ -16,7 +16,7 @@ set track_pitch 0.6
 set cell_gap 1.6
 set row_gap 1.5
 set spine_pitch 0.8
-set ports {VIN GND VOUT FB SS GATE LIMIT VTH IB_OTA IB_DRV IB_LIM IB_SNS OFF OFFB BLANK}
+set ports {VIN GND VOUT FB SS GATE LIMIT IB_OTA IB_DRV IB_LIM IB_SNS OFF OFFB BLANK}
 set wide {VIN 1.2 GND 1.2 GATE 0.6 LIMIT 0.6 driver.SRC 0.6}
 set spine_nets [concat $ports ota.LAG]
 
@@ -128,7 +128,7 @@ proc resistors {cell device l nx chains} {
     set extent [generate $cell $device [list l $l nx $nx viagr 100]]
 
     # segment pitch and end pad height of the kit's generator
-    set pitch [expr {[dict get {res_high_po_0p35 0.35 res_high_po_1p41 1.41} $device] + 0.48}]
+    set pitch [expr {[dict get {res_high_po_0p35 0.35 res_high_po_0p69 0.69 res_high_po_1p41 1.41} $device] + 0.48}]
     set pad [expr {$l / 2.0 + 1.0}]
     set points {}
     set used {}
@@ -366,18 +366,26 @@ proc capacitor {cell w nx ny x y top bottom stack_x} {
 
 # Each block adds its cells to the open row, and the assembly at the end groups them into rows.
 
-# sense mirrors: pass units (W 4, L 0.5) in one orientation, mirror 1 and 2 as 1-2-2-1
+# sense mirrors: pass units (W 4, L 0.5) in one orientation, mirror 1 and 2 as 1-2-2-1,
+# then the equaliser: its NMOS common-gate pair about the diode and its PMOS loads about
+# the reference's bias unit, each set in one orientation between dummies, and the cascodes
 proc sense_cells {} {
     dummy sense_dummy_left pfet_g5v0d10v5 4 0.5 2 VIN
     mos sense_units pfet_g5v0d10v5 4 0.5 {sense.D1 VIN sense.D2 VIN sense.D1} [lrepeat 4 GATE] VIN
     dummy sense_dummy_right pfet_g5v0d10v5 4 0.5 2 VIN
-    mos sense_cascode1 pfet_g5v0d10v5 15 1 [alternate S1 sense.D1 12] [lrepeat 12 sense.CASC] sense.D1
-    mos sense_follower pfet_g5v0d10v5 3 1 {sense.CASC VOUT} {sense.CASC} VOUT
-    mos sense_hold nfet_g5v0d10v5 1 0.5 {sense.CASC GND} {OFF} GND
-    mos sense_cascode2 pfet_g5v0d10v5 15 1 [alternate S2 sense.D2 12] [lrepeat 12 sense.CASC] sense.D2
-    dummy sense_bias_dummy_left nfet_g5v0d10v5 2 4 1 GND
-    mos sense_bias nfet_g5v0d10v5 2 4 {IB_SNS GND sense.CASC GND sense.CASC} [lrepeat 4 IB_SNS] GND
-    dummy sense_bias_dummy_right nfet_g5v0d10v5 2 4 1 GND
+    dummy sense_eq_dummy_left nfet_g5v0d10v5 2 1 1 GND
+    mos sense_eq1 nfet_g5v0d10v5 2 1 {sense.X1 sense.D1} {sense.EQG} GND
+    mos sense_eqref nfet_g5v0d10v5 2 1 {sense.EQG VOUT} {sense.EQG} GND
+    mos sense_eq2 nfet_g5v0d10v5 2 1 {sense.X2 sense.D2} {sense.EQG} GND
+    dummy sense_eq_dummy_right nfet_g5v0d10v5 2 1 1 GND
+    dummy sense_load_dummy_left pfet_g5v0d10v5 2 4 1 VIN
+    mos sense_eqload1 pfet_g5v0d10v5 2 4 {sense.X1 VIN} {limiter.PBIAS} VIN
+    mos sense_eqbias pfet_g5v0d10v5 2 4 {sense.EQG VIN} {limiter.PBIAS} VIN
+    mos sense_eqload2 pfet_g5v0d10v5 2 4 {sense.X2 VIN} {limiter.PBIAS} VIN
+    dummy sense_load_dummy_right pfet_g5v0d10v5 2 4 1 VIN
+    mos sense_cascode1 nfet_g5v0d10v5 8 1 {sense.D1 S1} {sense.X1} GND
+    mos sense_cascode2 nfet_g5v0d10v5 8 1 {sense.D2 S2} {sense.X2} GND
+    mos sense_boost pfet_g5v0d10v5 1 8 {sense.X1 VIN sense.X2} {GATE GATE} VIN
 }
 
 # gate driver: the ceiling's 30 wide units in four parts, each with its neighbours, and the stage
@@ -469,15 +477,45 @@ proc ota_cells {part} {
     }
 }
 
-# limiter sense and fold level resistors
-proc limiter_resistors {} {
-    # R_F is two R_S segments on either side of R_S
-    resistors limiter_res_sense res_high_po_1p41 12.95 5 {
-        {S2 {1 3} GND} {S1 2 GND}
+# Resistors of one kind as segments of one length near seg: each takes the nearest
+# whole count, and the length keeps the total. Gives the length and the counts.
+proc segments {lengths seg} {
+    set counts {}
+    foreach length $lengths { lappend counts [expr {max(1, round($length / $seg))}] }
+    set l [expr {[tcl::mathop::+ {*}$lengths] / double([tcl::mathop::+ {*}$counts])}]
+    foreach length $lengths count $counts {
+        if {abs($count * $l / $length - 1) > 0.005} { error "segments: $length is not $count x $l" }
     }
-    # fold level string 22 : 27 : 22 segments of one length, tapped at LEVEL and TAP
-    resistors limiter_res_level res_high_po_0p35 24.125 73 [list [list \
-        VOUT [span 1 22] limiter.LEVEL [span 23 49] limiter.TAP [span 50 71] GND]]
+    return [list [q $l] $counts]
+}
+
+# limiter resistors
+proc limiter_resistors {} {
+    # fold level string, xrtop : xrbottom : xrtap in segments of one length, tapped at
+    # LEVEL and TAP
+    lassign [segments {1038 256 407} 15] l counts
+    lassign $counts top bottom tap
+    set level [expr {$top + $bottom}]
+    set end [expr {$level + $tap}]
+    resistors limiter_res_level res_high_po_0p35 $l [expr {$end + 2}] [list [list \
+        VOUT [span 1 $top] limiter.LEVEL [span [expr {$top + 1}] $level] limiter.TAP [span [expr {$level + 1}] $end] GND]]
+
+    # The threshold (T), sense (S) and fold (F) units in one array, interleaved in a
+    # pattern mirrored about its middle. R_T is ten in series from IB_SNS, tapped at VTB
+    # after seven, R_S twenty and R_F ten in parallel to GND.
+    set half [string repeat STSF 5]
+    set pattern [split $half[string reverse $half] ""]
+    set chains {}
+    set threshold {}
+    foreach unit $pattern index [span 1 [llength $pattern]] {
+        switch $unit {
+            T { lappend threshold $index }
+            S { lappend chains [list S1 $index GND] }
+            F { lappend chains [list S2 $index GND] }
+        }
+    }
+    lappend chains [list IB_SNS [lrange $threshold 0 6] limiter.VTB [lrange $threshold 7 end] GND]
+    resistors limiter_res_units res_high_po_0p69 73 [expr {[llength $pattern] + 2}] $chains
 }
 
 # limiter
@@ -488,6 +526,15 @@ proc limiter_cells {part} {
             mos limiter_bias nfet_g5v0d10v5 2 4 {IB_LIM GND limiter.PBIAS} {IB_LIM IB_LIM} GND
             dummy limiter_bias_dummy_right nfet_g5v0d10v5 2 4 1 GND
             mos limiter_blank nfet_g5v0d10v5 1 0.5 {limiter.TAIL2 GND limiter.TAP} {BLANK BLANK} GND
+            # threshold shorts, VOUT-low detector with its clamp diodes, and the replica's sink
+            mos limiter_vtb nfet_g5v0d10v5 4 0.5 {GND limiter.VTB GND} {BLANK limiter.VLOW} GND
+            mos limiter_low nfet_g5v0d10v5 1 1 {limiter.VLOW GND limiter.LOWMID limiter.VLOW} \
+                {VOUT limiter.LOWMID limiter.VLOW} GND
+            mos limiter_repsink nfet_g5v0d10v5 0.5 20 {limiter.REPB GND} {IB_LIM} GND
+            # fast paths, W 16 as two fingers of 8
+            mos limiter_fast nfet_g5v0d10v5 8 1 {GND limiter.CAPG GND} {S1 S1} GND
+            mos limiter_fast2on nfet_g5v0d10v5 4 0.5 {limiter.FOLDG limiter.FASTS} {limiter.VLOW} GND
+            mos limiter_fast2 nfet_g5v0d10v5 8 1 {GND limiter.FASTS GND} {S2 S2} GND
             foreach n {1 2} g {CAPG FOLDG} {
                 dummy limiter_mirror${n}_dummy_left nfet_g5v0d10v5 4 2 1 GND
                 mos limiter_mirror$n nfet_g5v0d10v5 4 2 \
@@ -498,14 +545,14 @@ proc limiter_cells {part} {
         }
         pmos {
             set cols {}
-            foreach drain {TAP VIN TAIL1 VIN TAIL2 VIN PBIAS VIN CAPG VIN FOLDG VIN PBIAS VIN TAIL2 VIN TAIL1 VIN} {
+            foreach drain {TAP VIN TAIL1 VIN TAIL2 VIN PBIAS VIN CAPG VIN FOLDG VIN PBIAS VIN TAIL2 VIN TAIL1 VIN VLOW VIN} {
                 lappend cols [expr {$drain eq "VIN" ? "VIN" : "limiter.$drain"}]
             }
             dummy limiter_pbias_dummy_left pfet_g5v0d10v5 2 4 1 VIN
-            mos limiter_pbias pfet_g5v0d10v5 2 4 $cols [lrepeat 17 limiter.PBIAS] VIN
+            mos limiter_pbias pfet_g5v0d10v5 2 4 $cols [lrepeat 19 limiter.PBIAS] VIN
             dummy limiter_pbias_dummy_right pfet_g5v0d10v5 2 4 1 VIN
             # comparator pairs as A-B-B-A, each in a well tied to its tail
-            foreach n {1 2} sense {S1 S2} ref {VTH limiter.LEVEL} {
+            foreach n {1 2} sense {S1 S2} ref {IB_SNS limiter.LEVEL} {
                 set tail limiter.TAIL$n
                 dummy limiter_pair${n}_dummy_left pfet_g5v0d10v5 4 2 1 $tail
                 mos limiter_pair$n pfet_g5v0d10v5 4 2 \
@@ -513,6 +560,14 @@ proc limiter_cells {part} {
                     [list $sense $ref $ref $sense] $tail
                 dummy limiter_pair${n}_dummy_right pfet_g5v0d10v5 4 2 1 $tail
             }
+            # CAPG ceiling: the replica diode, then the clamp's two halves about the
+            # replica clamp, in one orientation, each in a well tied to its source
+            mos limiter_repvin pfet_g5v0d10v5 4 0.5 {VIN limiter.REPA VIN limiter.REPA VIN} [lrepeat 4 limiter.REPA] VIN
+            dummy limiter_clamp_dummy_left pfet_g5v0d10v5 2 4 1 VIN
+            mos limiter_clamp_a pfet_g5v0d10v5 2 4 {GND limiter.CAPG} {limiter.REPB} limiter.CAPG
+            mos limiter_repclamp pfet_g5v0d10v5 2 4 {limiter.REPB limiter.REPA} {limiter.REPB} limiter.REPA
+            mos limiter_clamp_b pfet_g5v0d10v5 2 4 {GND limiter.CAPG} {limiter.REPB} limiter.CAPG
+            dummy limiter_clamp_dummy_right pfet_g5v0d10v5 2 4 1 VIN
         }
         output {
             # output devices, cap and fold outputs interleaved
@@ -529,12 +584,12 @@ proc limiter_cells {part} {
     }
 }
 
-# tracks that run on to the capacitors at the right
-proc extend_tracks {nets x} {
+# tracks that run on to the capacitors at the right, or only the one nearest to near
+proc extend_tracks {nets x {near {}}} {
     set extended {}
     foreach track $::tracks {
         lassign $track net y half x1 x2
-        if {$net in $nets} { set x2 [expr {max($x2, $x)}] }
+        if {$net in $nets && ($near eq {} || $track eq [track_near $net $near])} { set x2 [expr {max($x2, $x)}] }
         lappend extended [list $net $y $half $x1 $x2]
     }
     set ::tracks $extended
@@ -555,30 +610,52 @@ set tracks {}
 # at 50 mA, 20 mOhm and ff_cold on the extracted core.
 row_start; ota_cells input; ota_cells short; ota_cells nmos; driver_cells stage; ota_cells lag; ota_cells pmos; row_end
 set lag_y $rows_y
-row_start; sense_cells; driver_cells 1; row_end
-row_start; driver_cells 2; driver_cells 3; row_end
-row_start; driver_cells 4; limiter_resistors; row_end
+# The sense devices, the driver's ceiling and the limiter's resistors share the middle
+# row, as high as the limiter's resistor units, and the limiter has the top row.
+row_start; sense_cells; driver_cells 1; driver_cells 2; driver_cells 3; driver_cells 4; limiter_resistors; row_end
 row_start; limiter_cells nmos; limiter_cells pmos; limiter_cells output; row_end
 
 # The lag capacitor is 14 by 5 units over the rows and a column of 3 at their right,
 # which has its own LAG stack. The compensation capacitors sit beyond, over tracks of
-# their bottom plates, and share one VIN stack.
+# their bottom plates, and share one VIN stack. The equaliser's capacitor sits below
+# them over the middle row's VOUT track, and VLOW's right of the VIN stack over the
+# limiter row's GND track.
 set lag_x [expr {$rows_x0 + 1.0}]
 set column_x [expr {$lag_x + 14 * 33.06 + 1.0}]
 set column_stack_x [expr {$column_x + 33.06 + 1.0}]
 set comp_x [expr {$column_stack_x + 3.0}]
-set stack_x [expr {$comp_x + 2 * 38.0 + 1.5}]
+set comp_w {CAPG 35 FOLDG 50}
+set stack_x [expr {$comp_x + [tcl::mathop::+ {*}[dict values $comp_w]] + 2 * 3.0 + 1.5}]
+set eq_w 16
+set eq_y [lindex [track_near sense.EQG $lag_y] 1]
+set eq_stack_x [expr {$comp_x + $eq_w + 4.0}]
+set low_w 7
+set low_x [expr {$stack_x + 2.0}]
+set low_y [lindex [track_near limiter.VLOW $rows_y] 1]
+set low_stack_x [expr {$low_x + $low_w + 4.0}]
 extend_tracks GND [expr {$column_x + 33.0}]
+extend_tracks GND [expr {$low_x + $low_w + 1.5}] $low_y
 extend_tracks ota.LAG [expr {$column_stack_x + 1.0}]
 extend_tracks {VIN limiter.CAPG limiter.FOLDG} [expr {$stack_x + 1.0}]
+extend_tracks {VOUT sense.EQG} [expr {$eq_stack_x + 1.0}] $eq_y
+extend_tracks limiter.VLOW [expr {$low_stack_x + 1.0}]
 spine
 
 capacitor ota_lag_cap 30 14 5 $lag_x $lag_y ota.LAG GND -3.0
 capacitor ota_lag_column 30 1 3 $column_x $lag_y ota.LAG GND $column_stack_x
-set comp_y [expr {([lindex [track_near limiter.CAPG $rows_y] 1] + [lindex [track_near limiter.FOLDG $rows_y] 1]) / 2.0 - 17.5}]
-foreach net {CAPG FOLDG} x [list $comp_x [expr {$comp_x + 38.0}]] {
-    capacitor limiter_${net}_cap 35 1 1 $x $comp_y VIN limiter.$net $stack_x
+set comp_y [expr {([lindex [track_near limiter.CAPG $rows_y] 1] + [lindex [track_near limiter.FOLDG $rows_y] 1]) / 2.0}]
+# Their tops are level, so that each top plate's bar clears the other array's bottom
+# plate contact, and the smaller one is centred on the tracks.
+set comp_top [expr {$comp_y + [tcl::mathfunc::min {*}[dict values $comp_w]] / 2.0}]
+set x $comp_x
+dict for {net w} $comp_w {
+    capacitor limiter_${net}_cap $w 1 1 $x [expr {$comp_top - $w}] VIN limiter.$net $stack_x
+    set x [expr {$x + $w + 3.0}]
 }
+capacitor sense_eq_cap $eq_w 1 1 $comp_x [expr {[lindex [track_near VOUT $eq_y] 1] - $eq_w / 2.0 - 1.0}] \
+    sense.EQG VOUT $eq_stack_x
+capacitor limiter_low_cap $low_w 1 1 $low_x [expr {[lindex [track_near GND $low_y] 1] - $low_w / 2.0 - 1.0}] \
+    limiter.VLOW GND $low_stack_x
 
 select top cell
 puts "ldo_core extent [box values]"

@@ -24,16 +24,23 @@ C_LOAD = 1e-6
 ONSET_VOUT = 0.95 * 1.8
 SHORT_LOAD = 36.0
 
+# The cap comparator acts on CAPG about this far below VIN. Its pull-up is a little short of
+# half its tail and the fast path leaks when hot, so it trips up to 30 mV below V_TH.
+CAPG_DROP = 1.0
+
 # Threshold mismatch of the kit's 5 V devices (continuous models), in V um
 AVT_NATIVE = 6e-3
 AVT_PMOS = 12e-3
 
 
 def limiter_parameters(folder, header, netlist_text, netlist):
-    """R_S, R_F and R_lag from the core's own resistors, then N, N_F, V_TH and the level line at each VIN."""
-    core = blocks.subcircuit(netlist_text, "ldo_core")
-    lines = (blocks.resistor_chain(core, "s1") + blocks.resistor_chain(core, "s2")
-             + blocks.resistor_chain(core, "xota_lag", "drive"))
+    """R_S, R_F and R_lag from the core's own resistors, then N, N_F, V_TH, the cap's trip point and the level line at each VIN."""
+    core = blocks.flatten(netlist_text, "ldo_core")
+    lag = blocks.net_named(core, "xota.lag", "xota_lag")
+    level = blocks.net_named(core, "xlimiter.level", "xlimiter_level")
+    capg = blocks.net_named(core, "xlimiter.capg", "xlimiter_capg")
+    lines = (blocks.resistor_network(core, "s1", tag="rs") + blocks.resistor_network(core, "s2", tag="rf")
+             + blocks.resistor_network(core, lag, "drive", tag="rlag"))
     log = blocks.run(DECKS / "resistors.sp", folder, "resistors", header=header,
                      resistors="\n".join(lines))
     r_sense, r_fold = blocks.printed(log, "r_s"), blocks.printed(log, "r_f")
@@ -42,12 +49,17 @@ def limiter_parameters(folder, header, netlist_text, netlist):
     supplies = {}
     for vin in SUPPLIES:
         name = f"sense_{vin:.1f}".replace(".", "v")
-        blocks.run(DECKS / "sense.sp", folder, name, header=header, netlist=netlist, root=ROOT, vin=vin)
+        blocks.run(DECKS / "sense.sp", folder, name, header=header, netlist=netlist, root=ROOT, vin=vin, level=level)
         sweeps = blocks.sense_sweep(Path(folder) / f"sense_{name}.txt")
         vouts = np.array([sweep["vout"] for sweep in sweeps])
         levels = np.array([np.mean(sweep["level"]) for sweep in sweeps])
         slope, offset = np.polyfit(vouts, levels, 1)
         threshold = float(np.mean(sweeps[0]["threshold"]))
+        log = blocks.run(DECKS / "trip.sp", folder, f"trip_{vin:.1f}".replace(".", "v"), header=header,
+                         netlist=netlist, root=ROOT, vin=vin, capg=capg, hold=vin - CAPG_DROP)
+        if blocks.printed(log, "blank_v") > 0.5:
+            raise blocks.BlockError(f"trip at VIN {vin} V: fold blanking still on")
+        trip = blocks.printed(log, "trip_v")
         curves = []
         for sweep in sweeps:
             current = sweep["current"]
@@ -59,15 +71,15 @@ def limiter_parameters(folder, header, netlist_text, netlist):
                 "n_fold": sense.ratio(current[keep], sweep["fold"][keep], r_fold),
                 "level": float(np.mean(sweep["level"])),
             })
-        supplies[vin] = {"threshold": threshold, "slope": slope, "offset": offset, "curves": curves}
+        supplies[vin] = {"threshold": threshold, "trip": trip, "slope": slope, "offset": offset, "curves": curves}
     return r_sense, r_fold, r_lag, supplies
 
 
 def limiter_model(r_sense, r_fold, supply):
     """Cap, fold line and onset at one VIN from the block figures."""
     onset_curve = supply["curves"][0]
-    cap = sense.self_consistent_cap(onset_curve["current"], onset_curve["n_sense"], supply["threshold"], r_sense)
-    n_sense = cap * r_sense / supply["threshold"]
+    cap = sense.self_consistent_cap(onset_curve["current"], onset_curve["n_sense"], supply["trip"], r_sense)
+    n_sense = cap * r_sense / supply["trip"]
     vouts, folds, n_folds = [], [], []
     for curve in supply["curves"]:
         level = foldback.fold_level(curve["vout"], supply["slope"], supply["offset"])
@@ -95,6 +107,7 @@ def limiter_model(r_sense, r_fold, supply):
         "slope": supply["slope"],
         "offset_v": supply["offset"],
         "threshold_v": supply["threshold"],
+        "trip_v": supply["trip"],
     }
 
 

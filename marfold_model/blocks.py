@@ -57,7 +57,7 @@ def subcircuit(netlist_text, name):
         words = line.split()
         if not words:
             continue
-        if words[0].lower() == ".subckt" and words[1] == name:
+        if words[0].lower() == ".subckt" and words[1].lower() == name.lower():
             inside = True
         elif words[0].lower() == ".ends" and inside:
             return lines
@@ -66,21 +66,93 @@ def subcircuit(netlist_text, name):
     raise BlockError(f"subcircuit {name} is not in the netlist")
 
 
-def resistor_chain(instances, start, end="GND"):
-    """The res_high_po instances in series from net start to net end, through unnamed nets."""
-    resistors = [line.split() for line in instances if "res_high_po" in line]
-    chain, net, used = [], start, set()
-    while net != end:
-        found = [words for words in resistors if net in words[1:3] and words[0] not in used]
-        if len(found) != 1:
-            raise BlockError(f"no single resistor continues the chain at net {net}")
-        words = found[0]
-        used.add(words[0])
-        chain.append(" ".join(words))
-        net = words[2] if words[1] == net else words[1]
-        if len(chain) > 200:
-            raise BlockError(f"resistor chain from {start} does not end")
-    return chain
+# terminals of the primitive devices that a netlist may hold besides subcircuit calls
+TERMINALS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "m": 4, "q": 3, "e": 4, "g": 4}
+
+
+def flatten(netlist_text, name):
+    """Instance lines of one subcircuit, lower case, with the netlist's own subcircuits expanded.
+
+    Inner nets and instances are named by their path as ngspice names them
+    (xlimiter.level), and the nets on the ports by the caller's net.
+    """
+    ports = {}
+    for line in netlist_text.replace("\n+", " ").splitlines():
+        words = line.lower().split()
+        if len(words) > 1 and words[0] == ".subckt":
+            ports[words[1]] = [word for word in words[2:] if "=" not in word]
+    if name.lower() not in ports:
+        raise BlockError(f"subcircuit {name} is not in the netlist")
+
+    def expand(cell, nets, path, depth):
+        if depth > 20:
+            raise BlockError(f"subcircuit {cell} calls itself")
+        rename = lambda net: nets.get(net, net if net in ("0", "gnd") else path + net)
+        lines = []
+        for line in subcircuit(netlist_text, cell):
+            words = line.lower().split()
+            if words[0][0] in "*.$":
+                continue
+            if words[0][0] == "x":
+                count = len([word for word in words[1:] if "=" not in word])
+                terminals, model = words[1:count], words[count]
+            else:
+                count = TERMINALS.get(words[0][0], 0) + 1
+                terminals, model = words[1:count], None
+            if model in ports:
+                if len(terminals) != len(ports[model]):
+                    raise BlockError(f"{path}{words[0]} has {len(terminals)} nodes for the {len(ports[model])} ports of {model}")
+                inner = dict(zip(ports[model], [rename(net) for net in terminals]))
+                lines += expand(model, inner, f"{path}{words[0]}.", depth + 1)
+            else:
+                lines.append(" ".join([path + words[0]] + [rename(net) for net in terminals] + words[count:]))
+        return lines
+
+    return expand(name.lower(), {}, "", 0)
+
+
+def resistor_network(instances, start, end="gnd", tag="r"):
+    """Deck lines of every res_high_po instance reachable from net start without passing end or ground.
+
+    Series and parallel units alike are collected. Nets are renamed for the deck: start
+    becomes tag, end tag_end (or 0 for ground), inner nets tag_1, tag_2 and so on.
+    """
+    start, end = start.lower(), end.lower()
+    grounds = {"0", "gnd", end}
+    resistors = [line.split() for line in instances if "res_high_po" in line.lower()]
+    found, reached, nets, frontier = {}, False, {start}, [start]
+    while frontier:
+        net = frontier.pop()
+        for index, words in enumerate(resistors):
+            ends = [words[1].lower(), words[2].lower()]
+            if net not in ends or index in found:
+                continue
+            found[index] = words
+            for other in ends:
+                if other in grounds:
+                    reached = reached or other == end
+                elif other not in nets:
+                    nets.add(other)
+                    frontier.append(other)
+    if not found:
+        raise BlockError(f"no resistor at net {start}")
+    if not reached:
+        raise BlockError(f"resistor network from {start} does not reach {end}")
+
+    names = {start: tag, end: "0" if end in ("0", "gnd") else f"{tag}_end", "0": "0", "gnd": "0"}
+    for index, net in enumerate(sorted(nets - {start}), 1):
+        names[net] = f"{tag}_{index}"
+    return [" ".join([f"x{tag}{index}", names[words[1].lower()], names[words[2].lower()], "0"] + words[4:])
+            for index, words in enumerate(found.values(), 1)]
+
+
+def net_named(instances, *candidates):
+    """The first of candidates that is a net of instances, for names that differ between schematic and extraction."""
+    nets = {word.lower() for line in instances for word in line.split()[1:] if "=" not in word}
+    for candidate in candidates:
+        if candidate.lower() in nets:
+            return candidate.lower()
+    raise BlockError(f"none of the nets {', '.join(candidates)} is in the core")
 
 
 def sense_sweep(path, window=1e-3, start=4.5e-3, levels=(1.71, 1.5, 1.25, 1.0, 0.75, 0.5, 0.25, 0.0)):

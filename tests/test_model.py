@@ -1,3 +1,5 @@
+import shutil
+
 import numpy as np
 import pytest
 from scipy.optimize import brentq
@@ -108,6 +110,18 @@ def test_self_consistent_cap_uses_the_ratio_at_the_cap():
     assert cap == pytest.approx((500 + 100 * cap) * 0.6 / 3260, rel=1e-6)
 
 
+def test_cap_follows_the_comparator_trip_and_not_the_threshold():
+    from marfold_model import bench
+    current = np.linspace(0.01, 0.2, 50)
+    curves = [{"vout": vout, "current": current, "n_sense": np.full(50, 500.0), "n_fold": np.full(50, 500.0)}
+              for vout in (1.71, 1.5, 1.0, 0.5, 0.0)]
+    supply = {"threshold": 0.35, "trip": 0.32, "slope": 0.39, "offset": 0.065, "curves": curves}
+    model = bench.limiter_model(1750.0, 3500.0, supply)
+    assert model["cap_ma"] == pytest.approx(500 * 0.32 / 1750 * 1e3, rel=1e-6)
+    assert model["onset_ma"] == pytest.approx(model["cap_ma"])
+    assert model["isc_ma"] == pytest.approx(500 * 0.065 / 3500 * 1e3, rel=1e-6)
+
+
 # noise and error
 
 def test_integrated_white_noise():
@@ -158,15 +172,89 @@ def test_sense_sweep_garbled(tmp_path):
         blocks.sense_sweep(tmp_path / "absent.txt")
 
 
-def test_resistor_chain_through_unnamed_nets():
+def test_resistor_network_through_unnamed_nets():
     lines = ["X1 GND s1 GND sky130_fd_pr__res_high_po_1p41 l=12.95",
              "X2 net_1 s2 GND sky130_fd_pr__res_high_po_1p41 l=12.95",
              "X3 net_1 GND GND sky130_fd_pr__res_high_po_1p41 l=12.95",
              "X4 s1 a b b sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2"]
-    assert [line.split()[0] for line in blocks.resistor_chain(lines, "s1")] == ["X1"]
-    assert [line.split()[0] for line in blocks.resistor_chain(lines, "s2")] == ["X2", "X3"]
+    assert blocks.resistor_network(lines, "s1", tag="rs") == ["xrs1 0 rs 0 sky130_fd_pr__res_high_po_1p41 l=12.95"]
+    assert blocks.resistor_network(lines, "s2", tag="rf") == ["xrf1 rf_1 rf 0 sky130_fd_pr__res_high_po_1p41 l=12.95",
+                                                             "xrf2 rf_1 0 0 sky130_fd_pr__res_high_po_1p41 l=12.95"]
     with pytest.raises(blocks.BlockError):
-        blocks.resistor_chain(lines, "s3")
+        blocks.resistor_network(lines, "s3")
+
+
+def test_resistor_network_series_and_parallel():
+    lines = [f"xa{index} S1 MID GND sky130_fd_pr__res_high_po_0p69 l=73" for index in range(4)]
+    lines += ["xb MID TOP GND sky130_fd_pr__res_high_po_0p69 l=73",
+              "xc TOP GND GND sky130_fd_pr__res_high_po_0p69 l=73",
+              "xd MID GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5",
+              "xe VIN OTHER GND sky130_fd_pr__res_high_po_0p69 l=73"]
+    network = blocks.resistor_network(lines, "s1", tag="rs")
+    assert len(network) == 6
+    assert {line.split()[1] for line in network} == {"rs", "rs_1", "rs_2"}
+
+
+def test_resistor_network_garbled():
+    # units that end on a net with nothing else on it
+    lines = [f"xr{index} S1 NC GND sky130_fd_pr__res_high_po_0p69 l=73" for index in range(20)]
+    with pytest.raises(blocks.BlockError, match="does not reach"):
+        blocks.resistor_network(lines, "s1")
+    with pytest.raises(blocks.BlockError, match="no resistor"):
+        blocks.resistor_network(lines, "s2")
+    with pytest.raises(blocks.BlockError):
+        blocks.net_named(lines, "xlimiter.level", "xlimiter_level")
+
+
+CORE = """
+.subckt limiter S1 S2 GND VOUT
+""" + "".join(f"xrsense{index} S1 GND GND sky130_fd_pr__res_high_po_0p69 l=35\n" for index in range(1, 21)) \
+    + "".join(f"xrfold{index} S2 GND GND sky130_fd_pr__res_high_po_0p69 l=35\n" for index in range(1, 11)) + """\
+xrtop VOUT LEVEL GND sky130_fd_pr__res_high_po_0p35 l=10
+.ends limiter
+.subckt ota OUT GND
+xrlag OUT LAG GND sky130_fd_pr__res_high_po_0p35 l=3
+xrlag2 LAG LAG2 GND sky130_fd_pr__res_high_po_0p35 l=2
+xclag LAG2 GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends ota
+.subckt ldo_core VIN GND VOUT
+xota DRIVE GND ota
+xlimiter S1 S2 GND VOUT limiter
+.ends ldo_core
+"""
+
+# 1 kOhm per unit of length, so twenty units of l=35 in parallel give 1750 Ohm
+STAND_INS = """* plain resistors in place of the kit's
+.subckt sky130_fd_pr__res_high_po_0p69 a b body l=1
+r1 a b {1000*l}
+.ends
+.subckt sky130_fd_pr__res_high_po_0p35 a b body l=1
+r1 a b {1000*l}
+.ends
+"""
+
+
+def test_flatten_names_inner_nets_by_path():
+    core = blocks.flatten(CORE, "ldo_core")
+    assert "xota.xrlag drive xota.lag gnd sky130_fd_pr__res_high_po_0p35 l=3" in core
+    assert "xlimiter.xrtop vout xlimiter.level gnd sky130_fd_pr__res_high_po_0p35 l=10" in core
+    assert blocks.net_named(core, "xota.lag", "xota_lag") == "xota.lag"
+    with pytest.raises(blocks.BlockError):
+        blocks.flatten(CORE.replace("xlimiter S1 S2 GND", "xlimiter S1 S2"), "ldo_core")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_parallel_units_give_the_unit_over_their_count(tmp_path):
+    from marfold_model import bench
+    header = tmp_path / "stand_ins.spice"
+    header.write_text(STAND_INS)
+    core = blocks.flatten(CORE, "ldo_core")
+    lines = (blocks.resistor_network(core, "s1", tag="rs") + blocks.resistor_network(core, "s2", tag="rf")
+             + blocks.resistor_network(core, "xota.lag", "drive", tag="rlag"))
+    log = blocks.run(bench.DECKS / "resistors.sp", tmp_path, "resistors", header=header, resistors="\n".join(lines))
+    assert blocks.printed(log, "r_s") == pytest.approx(35e3 / 20, rel=1e-6)
+    assert blocks.printed(log, "r_f") == pytest.approx(35e3 / 10, rel=1e-6)
+    assert blocks.printed(log, "r_lag") == pytest.approx(3e3, rel=1e-6)
 
 
 def test_subcircuit_missing():

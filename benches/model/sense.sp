@@ -23,8 +23,8 @@ tran 2u 12.5m
 let current = i(vforce)
 let sense = v(xdut.xcore.s1)
 let fold = v(xdut.xcore.s2)
-let level = v(xdut.xcore.xlimiter_level)
-let threshold = v(xdut.vth)
+let level = v(xdut.xcore.@LEVEL@)
+let threshold = v(xdut.ib_sns)
 let blank = v(xdut.blank)
 let output = v(vout)
 wrdata sense_@NAME@.txt current sense fold level threshold blank output
