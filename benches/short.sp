@@ -14,9 +14,10 @@ resr out_esr 0 0.1
 rload vout 0 36
 
 * 10 mOhm short from 3.0 to 4.0 ms, 1 us edges
+* The short's resistance moves between 1 MOhm and 10 mOhm in equal ratios over each edge,
+* so the edges are real and the printed peak does not depend on the time step.
 vshort short_drive 0 pwl(0 0 3m 0 3.001m 1 4m 1 4.001m 0)
-sshort vout 0 short_drive 0 hard
-.model hard sw vt=0.5 vh=0.1 ron=0.01 roff=1g
+bshort vout 0 i = v(vout)*1e-6*pow(10, 8*v(short_drive))
 
 .save v(vout) i(vsupply)
 

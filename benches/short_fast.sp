@@ -14,9 +14,11 @@ resr out_esr 0 0.02
 rload vout 0 36
 
 * 10 mOhm from 3.0 ms, 100 ns edge
+* The short's resistance falls from 1 MOhm to 10 mOhm in equal ratios over 100 ns. A switch
+* model closes within one time step, and the pass drain's junction charge then reads as a
+* current spike of amperes that depends on the step.
 vshort short_drive 0 pwl(0 0 3m 0 3.0001m 1)
-sshort vout 0 short_drive 0 hard
-.model hard sw vt=0.5 vh=0.1 ron=0.01 roff=1g
+bshort vout 0 i = v(vout)*1e-6*pow(10, 8*v(short_drive))
 
 .save v(vout) i(vsupply)
 

@@ -41,8 +41,8 @@ xthlow VTB VLOW GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1
 * VOUT low
 * VLOW rises once VOUT is below about one NMOS threshold, 0.5 to 0.95 V over the corners,
 * where the fold line is under 60 mA.
-* two units, 0.5 uA, so VLOW rises within a few hundred nanoseconds of a short
-xlowpull VLOW PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+* four units, 1 uA, so VLOW passes the switches' threshold within half a microsecond of a short
+xlowpull VLOW PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 xlowsense VLOW VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Two diodes stop VLOW near 1.8 V. Rising to VIN in a microsecond at a start, its edge
 * kicked the sense equaliser's nodes below ground.
@@ -178,9 +178,11 @@ xrepclamp REPB REPB REPA REPA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 
 xclamp GND REPB CAPG CAPG sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 * fast path
 * A short while running lifts S1 far past VTH within a microsecond, and this device then
-* discharges CAPG with milliamps instead of the comparator's 0.5 uA. At the cap S1 is
-* 0.35 V, well under its threshold, so it leaks nothing into the cap loop.
-xfast CAPG S1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* discharges CAPG with milliamps instead of the comparator's 0.5 uA. It is switched on by
+* VLOW like the fold's, because at the cap (S1 0.35 V) it leaked 31 nA into CAPG at 125 C,
+* and above 150 C it pulled the limit under 50 mA.
+xfaston CAPG VLOW FASTC GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfast FASTC S1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * ten pass units source 0.6 mA at VSG 1.5 V and leak under 1 nA at 125 C
 xoutcap GATE CAPG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10
 * 5 pF, dominant pole of the fold loop. At 2.45 pF the fold loop kept 44.6 degrees at a

@@ -532,7 +532,8 @@ proc limiter_cells {part} {
                 {VOUT limiter.LOWMID limiter.VLOW} GND
             mos limiter_repsink nfet_g5v0d10v5 0.5 20 {limiter.REPB GND} {IB_LIM} GND
             # fast paths, W 16 as two fingers of 8
-            mos limiter_fast nfet_g5v0d10v5 8 1 {GND limiter.CAPG GND} {S1 S1} GND
+            mos limiter_faston nfet_g5v0d10v5 4 0.5 {limiter.CAPG limiter.FASTC} {limiter.VLOW} GND
+            mos limiter_fast nfet_g5v0d10v5 8 1 {GND limiter.FASTC GND} {S1 S1} GND
             mos limiter_fast2on nfet_g5v0d10v5 4 0.5 {limiter.FOLDG limiter.FASTS} {limiter.VLOW} GND
             mos limiter_fast2 nfet_g5v0d10v5 8 1 {GND limiter.FASTS GND} {S2 S2} GND
             foreach n {1 2} g {CAPG FOLDG} {
@@ -545,11 +546,11 @@ proc limiter_cells {part} {
         }
         pmos {
             set cols {}
-            foreach drain {TAP VIN TAIL1 VIN TAIL2 VIN PBIAS VIN CAPG VIN FOLDG VIN PBIAS VIN TAIL2 VIN TAIL1 VIN VLOW VIN} {
+            foreach drain {TAP VIN TAIL1 VIN TAIL2 VIN PBIAS VIN CAPG VIN FOLDG VIN PBIAS VIN TAIL2 VIN TAIL1 VIN VLOW VIN VLOW VIN} {
                 lappend cols [expr {$drain eq "VIN" ? "VIN" : "limiter.$drain"}]
             }
             dummy limiter_pbias_dummy_left pfet_g5v0d10v5 2 4 1 VIN
-            mos limiter_pbias pfet_g5v0d10v5 2 4 $cols [lrepeat 19 limiter.PBIAS] VIN
+            mos limiter_pbias pfet_g5v0d10v5 2 4 $cols [lrepeat 21 limiter.PBIAS] VIN
             dummy limiter_pbias_dummy_right pfet_g5v0d10v5 2 4 1 VIN
             # comparator pairs as A-B-B-A, each in a well tied to its tail
             foreach n {1 2} sense {S1 S2} ref {IB_SNS limiter.LEVEL} {

@@ -1,6 +1,6 @@
 # marfold
 
-marfold is a 1.8 V, 50 mA low-dropout regulator for the sky130 process, fed from a 3.3 V or 5 V system rail (3.0 to 5.5 V). The pass device is a 4 mm g5v0d10v5 PMOS driven as a current mirror of its gate driver, so the driver can pull the pass gate close to ground in dropout. Its current limit is a two-mirror foldback limiter: the first sense mirror caps the output current near 92 mA, and the second lowers that cap as VOUT falls, so a hard short folds back to a few milliamps and the regulator restarts into its full 36 Ohm load by itself. The second mirror is blanked from each start until the soft-start ends, or at most 4 ms after EN rises while the output is held low, so marfold also starts into a load that draws its full current at any VOUT. A linear soft-start, an undervoltage lockout and a thermal shutdown with hysteresis complete it. Every block is a hand-written transistor-level SPICE subcircuit on the kit's devices. The core (error amplifier, driver, limiter and sense devices) is drawn by a Magic script from the kit's device generators, and every sign-off row runs on its extraction.
+marfold is a 1.8 V, 50 mA low-dropout regulator for the sky130 process, fed from a 3.3 V or 5 V system rail (3.0 to 5.5 V). The pass device is a 4 mm g5v0d10v5 PMOS driven as a current mirror of its gate driver, so the driver can pull the pass gate close to ground in dropout. Its current limit is a two-mirror foldback limiter. The first sense mirror caps the output current near 100 mA, set by a copy of the IBIAS pin's current through resistor units matched to the sense resistor, so the cap does not follow the resistor corner. The second mirror lowers that cap as VOUT falls, so a hard short folds back to about 10 mA and the regulator restarts into its full 36 Ohm load by itself. The sense drains are held at VOUT by an equaliser down to a short, so the sense ratio holds at any VOUT. The second mirror is blanked from each start until the soft-start ends, or at most 4 ms after EN rises while the output is held low, so marfold also starts into a load that draws its full current at any VOUT. While it is blanked, and whenever VOUT is below about one NMOS threshold, the cap is lowered to about 70 mA, so a start into a short stays near the cap. A short while running is caught within a microsecond by fast paths that do not integrate. A linear soft-start, an undervoltage lockout and a thermal shutdown with hysteresis complete it. Every block is a hand-written transistor-level SPICE subcircuit on the kit's devices. The core (error amplifier, driver, limiter and sense devices) is drawn by a Magic script from the kit's device generators, and every sign-off row runs on its extraction.
 
 ```
  VIN ─┬─────────┬────────────┬──────────────┬────────────────────────┐
@@ -8,7 +8,7 @@ marfold is a 1.8 V, 50 mA low-dropout regulator for the sky130 process, fed from
     bias     thermal     driver diode ── GATE ──────────── pass ── VOUT ── divider ── FB
   IBIAS EN   (pnp_05v5)   ceiling │        │ └── sense mirrors ─┐    │
   UVLO  │       │                 │        ▲                    │    1 uF + ESR
-      OFF ◄── HOT         NMOS stage    limiter ◄── first mirror: R_S against 0.6 V
+      OFF ◄── HOT         NMOS stage    limiter ◄── first mirror: R_S against IB_SNS x R_T
       │                        ▲               ◄── second mirror: R_F against a VOUT-dependent level
       └─► driver off, GATE to VIN, soft-start discharged
  VREF ── refdiv (taps, soft-start SS) ── OTA (SS against FB) ─┘
@@ -105,7 +105,7 @@ While working on one testbench, run it at one corner with `signoff sim signoff/m
 
 ## Drawn core
 
-`layout/ldo_core.tcl` places every device as a kit generator cell with its own guard ring, in five rows. Gates go up and sources and drains down to bar zones, each net leaves on an m1 escape to an m2 track in a channel above its row, and nets that span rows and the ports run on m1 trunks at the left, where the ports are labelled. Metal 3 and 4 carry the MIM capacitors, which sit over the rows except the OTA's. The sense devices are pass units (W 4, L 0.5) interleaved 1-2-2-1 between dummies, the OTA's pair is P-N-N-P and its loads common-centroid with dummies, the limiter's pairs are A-B-B-A in wells tied to their tails, and R_F is two R_S segments on either side of R_S. The core is 612 by 213 um, most of it the 130 pF lag capacitor.
+`layout/ldo_core.tcl` places every device as a kit generator cell with its own guard ring, in three rows. Gates go up and sources and drains down to bar zones, each net leaves on an m1 escape to an m2 track in a channel above its row, and nets that span rows and the ports run on m1 trunks at the left, where the ports are labelled. Metal 3 and 4 carry the MIM capacitors, which sit over the rows except the OTA's. The sense devices are pass units (W 4, L 0.5) interleaved 1-2-2-1 between dummies, and the equaliser's common-gate devices sit in one orientation about their reference diode. The OTA's pair is P-N-N-P and its loads common-centroid with dummies, and the limiter's pairs are A-B-B-A in wells tied to their tails. R_T, R_S and R_F are 40 identical units in one array, interleaved in a pattern mirrored about its middle, with dummies at both ends. The core is 640 by 213 um, most of it the 130 pF lag capacitor.
 
 ![ldo_core layout, layers below metal 3](doc/ldo_core_layout.png)
 
