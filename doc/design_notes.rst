@@ -169,6 +169,19 @@ Short while running above 150 mA for 4.6 to 5.6 us
    the fold's working range without ever acting in it. The time above 150 mA
    is now 0.34 to 0.71 us (``short_fast``, schematic).
 
+Short while running above 150 mA for 1.44 us on the extracted core (ss_cold)
+   The wiring capacitance slowed VLOW, pulled up by 0.5 uA, and the equaliser
+   outputs X1 and X2, pulled up by 0.25 uA. At the short the GATE kick lifted
+   the sense drains to near VIN, and X1 followed on its 0.25 uA alone, so S1
+   and S2 rose late. A 0.2 pF capacitor from each drain to its X was tried
+   first. It coupled X back down as the drain fell and gave 1.2 us at tt
+   (schematic). A small copy of the pass current (W 1, L 8 on the pass gate)
+   now feeds each X, and VLOW's pull-up is four units (1 uA). The S1 device is
+   switched by VLOW too, which removed its 31 nA leak into CAPG at 125 C and a
+   limit that acted above 150 C in the thermal sweep (trip 151.3 C at ff). The
+   time above 150 mA is 0.32 to 0.70 us (``short_fast``, extracted core,
+   sign-off run of revision db2c398).
+
 Start-up stress of 5.559 V with the VOUT-low switch below it (ff_cold)
    The fast path's switch sat under the S2 device, and its source node floated
    60 mV below ground while VLOW was low. The switch is now on top. VLOW itself

@@ -255,6 +255,8 @@ named as in ``signoff/marfold.limits.toml``.
        to the end of the run, at most 150 mA, corner supply and VIN 5.5 and
        3.0 V, which also prints the time above 150 mA), with
        ``start_short_circuit`` and ``start_current_load`` at every corner.
+       The sign-off run of revision db2c398 gives at most 104.9 mA (ss_hot),
+       extracted core.
    * - 21
      - ff_cold, VIN 5.5 V, running at 50 mA into 36 Ohm, a 10 mOhm short with
        a 100 ns edge: the VIN current peaked at 1094 mA and stayed above
@@ -270,7 +272,8 @@ named as in ``signoff/marfold.limits.toml``.
        1 us, corner supply and VIN 5.5 V, which also prints the peak), with
        ``limit_loop_stability``, ``phase_margin`` and ``undershoot`` at every
        corner. ``short`` prints the peak and the time above 150 mA of its
-       1 us short too.
+       1 us short too. The sign-off run of revision db2c398 gives at most
+       0.70 us (tt), extracted core.
    * - 22
      - ss_hot, 10 mismatch samples: the onset's mean less three sigma was
        70.46 mA. I_cap = N V_TH / R_S followed R_S's absolute corner while
@@ -285,7 +288,9 @@ named as in ``signoff/marfold.limits.toml``.
      - Rows ``limit_onset_centred_low`` and ``limit_onset_centred_high``
        (80 to 110 mA at every corner), ``limit_onset_low_mismatch_ss_hot``
        and ``limit_onset_high_mismatch_ff_cold`` (30 samples, three sigma,
-       the specification's 70 and 120 mA).
+       the specification's 70 and 120 mA). The sign-off run of revision
+       db2c398 gives 87.2 to 96.0 mA over the corners and 81.2 (ss_hot) and
+       110.7 mA (ff_cold) at three sigma, extracted core.
    * - 23
      - The fold's margin over the 36 Ohm load line (3.78 mA at ss_hot) and the
        short-circuit current after a start into a short (3.78 mA at ss_hot,
@@ -296,4 +301,6 @@ named as in ``signoff/marfold.limits.toml``.
        dependence on VIN, and the fold offset was set for about 10 mA at
        every corner.
      - Rows ``fold_above_load_line_mismatch`` and ``short_circuit_mismatch``
-       (30 samples, three sigma, ss_hot and ff_cold).
+       (30 samples, three sigma, ss_hot and ff_cold). The sign-off run of
+       revision db2c398 gives a margin of 3.86 mA and 3.43 to 17.35 mA at
+       ff_cold, extracted core.

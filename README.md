@@ -16,55 +16,64 @@ marfold is a 1.8 V, 50 mA low-dropout regulator for the sky130 process, fed from
 
 ## Results
 
-The extracted column comes from `signoff run signoff/marfold.toml` and `signoff run signoff/ldo_core.toml` of this revision, with ldo_core taken from its layout (C only) and the other blocks from their schematics, over the five corners of the locked limits. The schematic column comes from `signoff sim signoff/marfold.toml` with `--schematic` on the same revision. Mismatch rows use 30 fixed-seed samples at tt. Where a corner differs between the columns, the extracted one is named.
+The figures come from `.ci/run` on a clean clone of revision db2c398 (`signoff run signoff/marfold.toml` and `signoff run signoff/ldo_core.toml`), with ldo_core taken from its layout (C only) and the other blocks from their schematics, over the five corners of the locked limits. The power-limit variant's rows (plim) run on its schematic. Mismatch rows use 30 fixed-seed samples at the corner named. Rows marked (own) are the project's own, and (stretch) gate nothing.
 
-| Row | Limit | Schematic | Extracted core | Where | Status |
-|---|---|---|---|---|---|
-| quiescent_current | at most 120 uA | 114.7 uA | 114.6 uA | tt | met |
-| vout_low | at least 1.746 V | 1.7984 V | 1.7983 V | ss_hot | met |
-| vout_high | at most 1.854 V | 1.8012 V | 1.8013 V | ff_hot | met |
-| vout_low_mismatch | at least 1.746 V | 1.7579 V | 1.7562 V | tt, 3 sigma | met |
-| vout_high_mismatch | at most 1.854 V | 1.8394 V | 1.8412 V | tt, 3 sigma | met |
-| dropout | at most 600 mV | 581.5 mV | 583.3 mV | ss_cold | met |
-| phase_margin | at least 45 deg | 56.5 deg | 50.0 deg | ff_cold | met |
-| undershoot | at most 90 mV | 25.5 mV | 26.1 mV | ss_hot | met |
-| limit_onset_low | at least 70 mA | 74.8 mA | 74.5 mA | ss_hot | met |
-| limit_onset_high | at most 120 mA | 110.6 mA | 110.3 mA | ff_cold | met |
-| limit_onset_low_mismatch | at least 70 mA | 84.7 mA | 85.5 mA | tt, 3 sigma | met |
-| limit_onset_high_mismatch | at most 120 mA | 97.6 mA | 97.0 mA | tt, 3 sigma | met |
-| short_circuit | 3 to 20 mA | 6.42 to 12.99 mA | 6.24 to 13.04 mA | ff_hot, ff_cold | met |
-| fold_above_load_line | at least 0 mA | 3.74 mA | 3.78 mA | ss_hot | met |
-| restart | 1.746 to 1.854 V | 1.7987 V | 1.7987 V | ff_hot | met |
-| function_typical, function | 1.746 to 1.854 V | 1.7987 V | 1.7987 V | ff_hot | met |
-| startup_overshoot | at most 1.854 V | 1.8095 V | 1.8096 V | ff_hot | met |
-| startup_stress | at most 5.5 V | 5.502 V | 5.504 V | ff_cold, ff_hot | missed, in signoff/pending |
-| limit_loop_stability | at least 45 deg | 57.2 deg | 57.0 deg | ff_cold | met |
-| model_agreement | at most 8 % | not run | 3.83 % | ff_hot | met |
-| psr_1k (stretch) | at least 50 dB | 51.8 dB | 51.5 dB | ff_hot | met |
-| thermal_trip (stretch) | 135 to 165 C | 155.0 to 160.0 C | 155.0 to 160.0 C | ff, ss | met |
-| thermal_hysteresis (stretch) | at least 20 C | 22.4 C | 21.3 C | ff_cold, tt | met |
-| thermal_release_above_range (own) | at least 125 C | 132.6 C | 132.6 C | ff_cold | met |
-| thermal_restart_125c (own) | 1.746 to 1.854 V | 1.7987 V | 1.7987 V | ff_cold | met |
-| start_current_load (own) | 1.746 to 1.854 V | 1.7985 V | 1.7985 V | ff_hot | met |
-| start_short_circuit (own) | 3 to 20 mA | 3.73 to 12.69 mA | 3.78 to 12.73 mA | ss_hot, ff_cold | met |
-| phase_margin_light (own) | at least 45 deg | 47.1 deg | 48.5 deg | ff_cold | met |
-| vout_no_load (own) | 1.746 to 1.854 V | 1.8067 V | 1.8069 V | ff_hot | met |
-| model_onset_low (own) | at least 70 mA | not run | 76.9 mA | ss_hot | met |
-| model_onset_high (own) | at most 120 mA | not run | 113.1 mA | ff_cold | met |
-| plim_limit_5v5 (own) | at least 50 mA | 60.3 mA |  | ff_hot | met |
-| plim_power (own) | at most 275 mW | 265.3 mW |  | ss_cold | met |
-| plim_restart (own) | 1.746 to 1.854 V | 1.7987 V |  | ff_cold | met |
-| plim_start_current_load (own) | 1.746 to 1.854 V | 1.7985 V |  | ff_hot | met |
-| plim_phase_margin (own) | at least 45 deg | 57.2 deg |  | ff_cold | met |
-| core_function (ldo_core) | 1.746 to 1.854 V | not run | 1.7987 V | ff_hot | met |
+| Row | Limit | Sign-off run | Where | Status |
+|---|---|---|---|---|
+| quiescent_current | at most 120 uA | 114.15 uA | tt | met |
+| vout_low | at least 1.746 V | 1.7983 V | ss_hot | met |
+| vout_high | at most 1.854 V | 1.8011 V | ss_hot | met |
+| vout_low_mismatch | at least 1.746 V | 1.7627 V | tt, 3 sigma | met |
+| vout_high_mismatch | at most 1.854 V | 1.8298 V | tt, 3 sigma | met |
+| dropout | at most 600 mV | 583.27 mV | ss_cold | met |
+| phase_margin | at least 45 deg | 49.965 deg | ff_cold | met |
+| undershoot | at most 90 mV | 26.159 mV | ss_hot | met |
+| limit_onset_low | at least 70 mA | 87.243 mA | ss_hot | met |
+| limit_onset_high | at most 120 mA | 95.958 mA | ss_cold | met |
+| limit_onset_low_mismatch | at least 70 mA | 80.846 mA | tt, 3 sigma | met |
+| limit_onset_high_mismatch | at most 120 mA | 108.02 mA | tt, 3 sigma | met |
+| short_circuit | 3 to 20 mA | 9.4498 to 10.844 mA | ff_hot, ss_cold | met |
+| fold_above_load_line | at least 0 mA | 9.263 mA | ss_hot | met |
+| restart | 1.746 to 1.854 V | 1.7987 to 1.799 V | ff_hot, ss_cold | met |
+| function_typical | 1.746 to 1.854 V | 1.7989 to 1.7989 V | tt | met |
+| function | 1.746 to 1.854 V | 1.7987 to 1.7989 V | ff_hot, ss_cold | met |
+| startup_overshoot | at most 1.854 V | 1.8081 V | ff_hot | met |
+| startup_stress | at most 5.5 V | 5.51 V | ff_hot | missed, in signoff/pending |
+| limit_loop_stability | at least 45 deg | 53.822 deg | ff_cold | met |
+| model_agreement | at most 8 % | 2.0835 % | ss_hot | met |
+| psr_1k | at least 50 dB | 51.507 dB | ff_hot | met (stretch) |
+| thermal_trip | 135 to 165 C | 152.34 to 159.98 C | ff_cold, ss_hot | met (stretch) |
+| thermal_hysteresis | at least 20 C | 19.903 C | ff_cold | missed (stretch) |
+| thermal_release_above_range (own) | at least 125 C | 132.44 C | ff_cold | met |
+| thermal_restart_125c (own) | 1.746 to 1.854 V | 1.7987 to 1.7989 V | ff_cold, ss_hot | met |
+| start_current_load (own) | 1.746 to 1.854 V | 1.7985 to 1.799 V | ff_hot, ss_cold | met |
+| start_short_circuit (own) | 3 to 20 mA | 9.2594 to 10.797 mA | ss_hot, ss_cold | met |
+| start_short_peak (own) | at most 150 mA | 104.94 mA | ss_hot | met |
+| short_fast_time (own) | at most 1 us | 0.70452 us | tt | met |
+| phase_margin_light (own) | at least 45 deg | 47.502 deg | ff_cold | met |
+| vout_no_load (own) | 1.746 to 1.854 V | 1.7991 to 1.8035 V | ss_cold, ff_hot | met |
+| limit_onset_centred_low (own) | at least 80 mA | 87.243 mA | ss_hot | met |
+| limit_onset_centred_high (own) | at most 110 mA | 95.958 mA | ss_cold | met |
+| limit_onset_low_mismatch_ss_hot (own) | at least 70 mA | 81.235 mA | ss_hot, 3 sigma | met |
+| limit_onset_high_mismatch_ff_cold (own) | at most 120 mA | 110.71 mA | ff_cold, 3 sigma | met |
+| fold_above_load_line_mismatch (own) | at least 0 mA | 3.8601 mA | ff_cold, 3 sigma | met |
+| short_circuit_mismatch (own) | 3 to 20 mA | 3.431 to 17.347 mA | ff_cold, 3 sigma | met |
+| model_onset_low (own) | at least 70 mA | 87.639 mA | ss_hot | met |
+| model_onset_high (own) | at most 120 mA | 95.252 mA | tt | met |
+| plim_limit_5v5 (own) | at least 50 mA | 52.737 mA | ff_hot | met |
+| plim_power (own) | at most 275 mW | 259.46 mW | ss_cold | met |
+| plim_restart (own) | 1.746 to 1.854 V | 1.7984 to 1.799 V | ff_hot, ss_cold | met |
+| plim_start_current_load (own) | 1.746 to 1.854 V | 1.7984 to 1.799 V | ff_hot, ss_cold | met |
+| plim_phase_margin (own) | at least 45 deg | 62.935 deg | ff_cold | met |
+| core_function (ldo_core) | 1.746 to 1.854 V | 1.7987 to 1.7989 V | ff_hot, ss_cold | met |
 
-The error and noise model in `marfold_model/` takes R_S, R_F and the lag resistor from the core's own extracted resistors, the sense ratios, V_TH and the fold level from a fixture that forces VOUT and the pass gate, and the loop's blocks and the error amplifier's `.noise` from an opened-loop AC run, all at the corner being judged. Its current-limit onset at VIN 3.0 and 5.5 V comes within 2.2 to 3.8% of the transistors' at the five corners (`signoff sim signoff/marfold.toml model`, extracted core). The bench `model` also prints the model's short-circuit current, fold margin, phase margin, load and line regulation and integrated noise, the last marked as an estimate.
+The error and noise model in `marfold_model/` takes R_S, R_F and the lag resistor from the core's own extracted resistors, the sense ratios, V_TH and the fold level from a fixture that forces VOUT and the pass gate, the cap comparator's trip point from a block run of its own, and the loop's blocks and the error amplifier's `.noise` from an opened-loop AC run, all at the corner being judged. Its current-limit onset at VIN 3.0 and 5.5 V comes within 0.7 to 2.1% of the transistors' at the five corners (sign-off run, extracted core). The bench `model` also prints the model's short-circuit current, fold margin, phase margin, load and line regulation and integrated noise, the last marked as an estimate.
 
-The power-limit variant `marfold_plim` shares every block but the limiter, whose cap falls as VIN - VOUT rises, so the pass device's dissipation at the limit stays near a 250 mW ceiling. It is simulated on its schematic only (the plim rows above, schematic column, sign-off run) and is described in the datasheet.
+The power-limit variant `marfold_plim` shares every block but the limiter, whose cap falls as VIN - VOUT rises, so the pass device's dissipation at the limit stays near a 250 mW ceiling. It is simulated on its schematic only (the plim rows above, sign-off run) and is described in the datasheet.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the part's characteristics, typical curves, the limiter's design equations and the application notes.
 
-The drawn core is DRC-clean in Magic and in the kit's KLayout deck and matches its schematic in LVS. Its three planted faults (a sense device at twice its width, the fold level taken from VIN, a finger dropped from a sense device in the layout alone) are each caught. The crossings of the ranges are recorded in [doc/crossings.rst](doc/crossings.rst). Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The drawn core is DRC-clean in Magic and in the kit's KLayout deck and matches its schematic in LVS. Its three planted faults (a sense device at twice its width, the fold level taken from VIN, a finger dropped from a sense device in the layout alone) are each caught. The crossings of the ranges are recorded in [doc/crossings.rst](doc/crossings.rst), from a run made before the limiter's redesign. Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -122,9 +131,12 @@ While working on one testbench, run it at one corner with `signoff sim signoff/m
 
 ## Known limitations
 
-- The feedback divider draws 33 uA and is the regulator's minimum load, so VOUT holds with no external load (1.8069 V after 30 ms at ff_hot, extracted core). It is counted in the quiescent current.
-- A start into a hard short carries the first mirror's current alone until the blanking ends, 85 to 401 mA for at most 3.3 ms (`start_short`, ss_hot at VIN 3.0 V to ff_cold at 5.5 V, schematic), because the first sense mirror's drain cannot follow VOUT below about 1 V and the pass device then carries about 4.4 times its ratio at VIN 5.5 V. No testbench models self-heating, so a thermal trip during such a start is not shown.
+- The feedback divider draws 33 uA and is the regulator's minimum load, so VOUT holds with no external load (1.8035 V after 30 ms at ff_hot, extracted core). It is counted in the quiescent current.
+- A start into a hard short is held at about 70 mA until the fold blanking ends (at most 3.3 ms after EN), not at the few milliamps of the fold, so that a load that draws its full current at any VOUT still starts. The VIN current peaks at 104.9 mA (`start_short`, extracted core). No testbench models self-heating, so a thermal trip during such a start is not shown.
+- A short while running draws up to 1.1 A for the first few hundred nanoseconds (ff_cold, VIN 5.5 V), because VOUT's fall pulls the pass gate down through its C_gd before any loop can act. The current is above 150 mA for at most 0.70 us (`short_fast`, extracted core).
+- The current-limit onset's mismatch sigma is about 4%, mostly from the IB_SNS copy of the IBIAS pin's current that sets the threshold.
 - The OTA's DC gain at no load is below 60 dB at the fast corners (22 dB at ff_hot, 52 dB at ff_cold, from a block AC run outside CI, schematic), because its output sits near its lowest level there. VOUT still holds.
-- The no-load phase margin (48.5 degrees at ff_cold) and the dropout (583.3 mV at ss_cold) are both set by the OTA's lag network and trade against each other, with small margins (extracted core).
-- At ff transistors with high resistors and capacitors, -40 C and VIN 5.5 V, the phase margin at 50 mA and 20 mOhm is 43.3 degrees (`make crossings`, extracted core), below the specification's 45 degrees. It is in `signoff/pending`.
-- startup_stress is 2 to 4 mV over the 5.5 V rating at VIN 5.5 V (see `signoff/pending` and `doc/design_notes.rst`).
+- The no-load phase margin (47.5 degrees at ff_cold) and the dropout (583.3 mV at ss_cold) are both set by the OTA's lag network and trade against each other, with small margins (extracted core).
+- At ff transistors with high resistors and capacitors, -40 C and VIN 5.5 V, the phase margin at 50 mA and 20 mOhm was 43.3 degrees (`make crossings` before the limiter's redesign, extracted core), below the specification's 45 degrees. It is in `signoff/pending`, with the crossings not yet rerun.
+- startup_stress is 6 to 10 mV over the 5.5 V rating at VIN 5.5 V (see `signoff/pending` and `doc/design_notes.rst`).
+- The datasheet's typical curves were made before the limiter's redesign and have not been rerun.
