@@ -139,7 +139,7 @@ While the fold is blanked at a start, and whenever VOUT is below about one NMOS 
 
 The limit loop runs from GATE through a sense device, R_S and the cap comparator back to GATE. Each comparator integrates on its own MIM capacitor (2.45 pF on CAPG, 5 pF on FOLDG), which sets the loop's dominant pole, and drives ten pass units that source up to the driver's 0.6 mA ceiling into GATE. A replica clamp holds CAPG about one output VSG below VIN while the cap is idle, so the cap acts at once. With the regulation loop saturated, Tian's probe at the limiter output reads a crossover at 227 kHz with 88.3 degrees of phase margin at the onset and at 765 kHz with 73.3 degrees with VOUT shorted, at both ESR ends (extracted, `limit_loop`, tt). The least margin over the corners is 53.8 degrees (ff_cold, shorted).
 
-Two fast paths catch a short while running. The comparators integrate about 0.5 uA, too slow for the current that a short draws before the loop acts (0.3 to 1.1 A), so an NMOS on S1 discharges CAPG and one on S2 discharges FOLDG, each through a switch that VLOW turns on. With VOUT low the fold holds S2 below 0.3 V and the cap holds S1 at 0.25 V, so neither device acts outside a short.
+Two fast paths catch a short while running. The comparators integrate about 0.5 uA, too slow for the current that a short draws before the loop acts (0.16 to 1.1 A), so an NMOS on S1 discharges CAPG and one on S2 discharges FOLDG, each through a switch that VLOW turns on. With VOUT low the fold holds S2 below 0.3 V and the cap holds S1 at 0.25 V, so neither device acts outside a short.
 
 ## Application notes
 
@@ -155,7 +155,7 @@ Two fast paths catch a short while running. The comparators integrate about 0.5 
 
 **Thermal shutdown.** A pnp_05v5 sensor trips the off signal between 152 and 160 C and releases 19.9 C lower at the least (extracted, `thermal`, ff), just under the 20 C of the stretch row. The release lies above 125 C (132.4 C at the least), so a part that tripped restarts anywhere in the operating range. The restart from the tripped state at 125 C reaches 1.7987 V into 36 Ohm (extracted, `thermal`). The sensor's bias depends on EN alone, so a trip never removes the sensor's own current.
 
-**Start-up sequence.** EN above 1.1 V and VIN above the UVLO release the one off signal. The bias comes up, the driver's ceiling source turns on and the soft-start ramps the error amplifier's reference from 0 to VREF with a small current into a MIM capacitor, so VOUT rises in regulation rather than on the fold line. At the end of the ramp SS is tied to VREF. EN low, the UVLO or a thermal trip turn the driver off, pull GATE to VIN and discharge the soft-start, so every restart repeats the ramp. The UVLO thresholds are not measured by a testbench of their own; the `vin_ramp` crossing run (10 ms VIN ramp at ss_cold, `make crossings` at revision 846961c, extracted, same circuits) shows VOUT staying below 1.854 V while VIN rises with EN tied to it.
+**Start-up sequence.** EN above 1.1 V and VIN above the UVLO release the one off signal. The bias comes up, the driver's ceiling source turns on and the soft-start ramps the error amplifier's reference from 0 to VREF with a small current into a MIM capacitor, so VOUT rises in regulation rather than on the fold line. At the end of the ramp SS is tied to VREF. EN low, the UVLO or a thermal trip turn the driver off, pull GATE to VIN and discharge the soft-start, so every restart repeats the ramp. The UVLO thresholds are not measured by a testbench of their own; the `vin_ramp` crossing run (10 ms VIN ramp at ss_cold, `make crossings` at revision 846961c on the limiter before its redesign, extracted) shows VOUT staying below 1.854 V while VIN rises with EN tied to it.
 
 ## Power-limit variant
 
