@@ -51,6 +51,14 @@ foreach value 0 5.5
     end
     meas tran restart_peak_v max v(vout) from=4m to=7m
     print short_peak_ma short_over_us restart_peak_v
+    unlet vout_restart_v
+    unlet short_peak_ma
+    unlet short_over_us
+    unlet restart_peak_v
+    unlet during
+    unlet above
+    unlet last_above
+    unlet first_above
     destroy all
   end
 end

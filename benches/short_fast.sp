@@ -40,6 +40,8 @@ foreach value 0 5.5
     let supply_ma = -i(vsupply)*1000
     meas tran running avg supply_ma from=2.99m to=3.0m
     meas tran peak_ma max supply_ma from=3.0m to=3.03m
+    * only a regulator that was carrying its 50 mA before the short gives a figure
+    let started = (running gt 45)*(running lt 60)
 
     * span from the first to the last sample above 150 mA after the edge
     let after = time ge 3.0m
@@ -50,7 +52,11 @@ foreach value 0 5.5
     if last_above > 0
       let over_us = (last_above - first_above)*1e6
     end
-    print running peak_ma over_us
+    if started > 0
+      print running peak_ma over_us
+    else
+      echo not running at 50 mA before the short: $&running mA
+    end
     meas tran after_ma avg supply_ma from=3.025m to=3.03m
     unlet running
     unlet peak_ma
@@ -59,6 +65,7 @@ foreach value 0 5.5
     unlet last_above
     unlet first_above
     unlet over_us
+    unlet started
     unlet after_ma
     destroy all
   end

@@ -36,6 +36,7 @@ xrth9 RT8 RT9 GND sky130_fd_pr__res_high_po_0p69 l=73
 xrth10 RT9 GND GND sky130_fd_pr__res_high_po_0p69 l=73
 * 4 um: 1 kOhm or less against the 105 kOhm it shorts
 xthblank VTB BLANK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* same size, switched by VLOW
 xthlow VTB VLOW GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VOUT low
@@ -43,6 +44,7 @@ xthlow VTB VLOW GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1
 * where the fold line is under 60 mA.
 * four units, 1 uA, so VLOW passes the switches' threshold within half a microsecond of a short
 xlowpull VLOW PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+* small, it only has to sink the pull-up's 1 uA once VOUT is above its threshold
 xlowsense VLOW VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Two diodes stop VLOW near 1.8 V. Rising to VIN in a microsecond at a start, its edge
 * kicked the sense equaliser's nodes below ground.
@@ -136,7 +138,9 @@ xclamp GND REPB CAPG CAPG sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0
 * discharges CAPG with milliamps instead of the comparator's 0.5 uA. It is switched on by
 * VLOW like the fold's, because at the cap (S1 0.35 V) it leaked 31 nA into CAPG at 125 C,
 * and above 150 C it pulled the limit under 50 mA.
+* W 4, L 0.5 passes the milliampere of xfast at VLOW's 1.8 V with little drop
 xfaston CAPG VLOW FASTC GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W 16 sinks about a milliampere with S1 near 1 V, so CAPG's 2.45 pF moves in nanoseconds
 xfast FASTC S1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * ten pass units source 0.6 mA at VSG 1.5 V and leak under 1 nA at 125 C
 xoutcap GATE CAPG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10
@@ -147,6 +151,7 @@ xcompfold VIN FOLDG sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * With VOUT low the fold holds S2 at LEVEL, under 0.3 V, so this device is off unless
 * a short has just lifted S2 past its threshold. The switch sits on top, so the node
 * between them rests at ground and not below it while the switch is off.
+* sizes as on CAPG
 xfast2on FOLDG VLOW FASTS GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfast2 FASTS S2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * same as the cap output

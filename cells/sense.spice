@@ -6,8 +6,10 @@
 * diode on VOUT and drives an NMOS cascode below it. An NMOS can pull the drain down to
 * within a few tens of millivolts of the sense resistor, so the drain follows VOUT down
 * to a short, where a PMOS cascode stopped a threshold above ground.
-* one 0.25 uA limiter bias unit
+* one 0.25 uA limiter bias unit, the same as each equaliser load
 xeqbias EQG PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 2, L 1 is in weak inversion at 0.25 uA, so 10% of current mismatch moves D1 by
+* only a few millivolts against VOUT
 xeqref EQG EQG VOUT GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.5 pF to VOUT. EQG then follows a short at once, and the bias start's edge on PBIAS,
 * which left it 19 mV below ground with VOUT at 0 V, is divided down.

@@ -210,6 +210,39 @@ Sense cascode bias 0.18 V below ground at a fast VIN ramp (extracted core, ff_ho
    S1 and S2, and their gate capacitance pulled CASC to -0.18 V (``startup``,
    5.682 V). A switch on OFF now holds CASC at ground while the part is off.
 
+Power-limit line scaled as it was: 46.6 mA at VIN 5.5 V (ff_hot)
+   After the limiter's redesign the variant's line was first scaled exactly,
+   11.5 threshold units for R_P (a 115 mA start) and R_D kept at 1.43 MOhm
+   (20 mA/V). Below the cap the sense drains sit up to 0.3 V under VOUT, and
+   with S1 near 0.2 V the comparator's offsets are a large part of the
+   signal, so the limit at VIN 5.5 V spread from 46.6 mA (ff_hot) to 70.4 mA
+   (ss_cold, 267 mW), wider than the window between 50 mA and 275 mW
+   (``plim_limit``, schematic). The line now starts at 85 mA (8.5 units) and
+   falls 6.4 mA/V (R_D 3.3 MOhm), which gives 52.7 to 68.5 mA and at most
+   259.5 mW (sign-off run of revision db2c398).
+
+Model onset 9.4% off at ff_hot
+   With the threshold at 0.35 V the model's cap, N V_TH / R_S, ran high at
+   ff_hot and VIN 5.5 V. The cap comparator's tail gives 1.15 uA but its
+   pull-up only 0.54 uA, not half the tail, and the S1 fast path then leaked
+   about 31 nA into CAPG, so S1 settled 30 mV under V_TH. A block run of its
+   own (``benches/model/trip.sp``) now finds the S1 level where the
+   comparator's current into CAPG balances, and the model uses it in place
+   of V_TH. The agreement is 0.7 to 2.1% (``model``, extracted core).
+
+Layout
+------
+
+FOLDG shorted to VIN on metal 4 (drawn core)
+   With the fold capacitor at 5 pF the two compensation arrays differed in
+   size, and the smaller array's top-plate bar ran over the larger one's
+   bottom-plate contact. The arrays' sizes are set in one place and their tops
+   are level, so each bar clears the other contact (LVS and DRC clean).
+
+VLOW capacitor at 5 um failed DRC and LVS
+   A 5 by 5 um MIM left metal 4 slivers under 0.3 um at its top-plate contact
+   and opened VLOW's net. The capacitor stays 7 by 7 um (0.1 pF).
+
 Bias, reference taps, soft-start and thermal shutdown
 ------------------------------------------------------
 

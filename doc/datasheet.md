@@ -176,6 +176,6 @@ With I_0 = 1 uA, R_P of 8.5 threshold units (297.5 kOhm) and R_D = 3.3 MOhm, the
 | VOUT after a short, 36 Ohm (V), `plim_short` | 1.7989 | 1.7989 | 1.7989 | 1.7987 | 1.7984 |
 | Least limit-loop phase margin (deg), `plim_loop` | 74.5 | 68.5 | 83.7 | 62.9 | 86.0 |
 
-Because the line starts below the 100 mA cap, POWER sets the variant's limit at every VIN once the start is done, about 70 to 78 mA at VIN 3.0 V (schematic, from the runs that set R_P and R_D).
+Because the line starts below the 100 mA cap, POWER sets the variant's limit at every VIN once the start is done, 70.1 (ff_hot) to 77.1 mA (ss_cold) at VIN 3.0 V (schematic, `plim_limit` in the sign-off run).
 
 Its own rows in `signoff/marfold.toml` hold the limit at VIN 5.5 V to at least 50 mA, the dissipation to at most 275 mW (the ceiling and 10% for the corners), the restart and a start into a 50 mA constant-current load to 1.746 to 1.854 V, and the limit loop's phase margin to at least 45 degrees, at every corner. These rows have no mismatch run. Before the limiter's redesign a 30-sample run of `plim_limit` at tt outside CI (schematic) gave the power term a sigma of about 9% at VIN 5.5 V, and the present margins (5% at ff_hot, 6% at ss_cold) are smaller than three such sigmas. This is an open item.
