@@ -181,8 +181,8 @@ xclamp GND REPB CAPG CAPG sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0
 * fast path
 * A short while running lifts S1 far past VTH within a microsecond, and this device then
 * discharges CAPG with milliamps instead of the comparator's 0.5 uA. It is switched on by
-* VLOW like the fold's, because at the cap (S1 0.35 V) it leaked 31 nA into CAPG at 125 C,
-* and above 150 C it pulled the limit under 50 mA.
+* VLOW like the fold's, because at the cap (S1 0.35 V) it leaked 31 nA into CAPG at 125 C
+* and shifted the cap comparator's trip.
 * W 4, L 0.5 passes the milliampere of xfast at VLOW's 1.8 V with little drop
 xfaston CAPG VLOW FASTC GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * W 16 sinks about a milliampere with S1 near 1 V, so CAPG's 2.45 pF moves in nanoseconds

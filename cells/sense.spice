@@ -22,7 +22,7 @@ xsense1b D1 SGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as
 * matched to xeqref, so D1 settles where both carry the same 0.25 uA
 xeq1 X1 EQG D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xeqload1 X1 PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* W/L 4, so at the cap its gate sits above VOUT and xeq1 keeps its headroom.
+* W/L 8, so at the cap its gate sits above VOUT and xeq1 keeps its headroom.
 * With its gate near VIN at a short it drops under 0.1 V at the cap current.
 xcascode1 D1 X1 S1 GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * A small copy of the pass current into X1. At a short the GATE kick lifts the current

@@ -177,8 +177,9 @@ Short while running above 150 mA for 1.44 us on the extracted core (ss_cold)
    first. It coupled X back down as the drain fell and gave 1.2 us at tt
    (schematic). A small copy of the pass current (W 1, L 8 on the pass gate)
    now feeds each X, and VLOW's pull-up is four units (1 uA). The S1 device is
-   switched by VLOW too, which removed its 31 nA leak into CAPG at 125 C and a
-   limit that acted above 150 C in the thermal sweep (trip 151.3 C at ff). The
+   switched by VLOW too, which removed its 31 nA leak into CAPG at 125 C. The
+   thermal sweep's trip at ff read 153.0 C before this and 155.0 C after it on
+   the schematic. The
    time above 150 mA is 0.32 to 0.70 us (``short_fast``, extracted core,
    sign-off run of revision db2c398).
 
