@@ -1,5 +1,5 @@
 * marfold bias, enable, undervoltage lockout and off signal
-.subckt bias VIN GND IBIAS EN HOT OFF OFFB IB_OTA IB_DRV IB_LIM IB_SNS IB_SS IB_TH
+.subckt bias VIN GND IBIAS EN HOT OFF OFFB IB_OTA IB_DRV IB_LIM IB_SS IB_TH
 
 * IBIAS input, self-biased cascode
 * The pin must always sink its 2 uA, so this branch is never switched off.
@@ -140,7 +140,6 @@ xcpc pcas VIN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * what is left of the turn-on kick from taking it below ground.
 xcota_line IB_OTA GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xclim_line IB_LIM GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcsns_line IB_SNS GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcss_line IB_SS GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcth_line IB_TH GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * 20 pF on IB_DRV slows the driver's ceiling as OFF releases
@@ -160,10 +159,6 @@ xcdrv2 drv2 VIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * IB_LIM, 1 uA
 xplim lim1 pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xclim IB_LIM pcas lim1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* IB_SNS, 1 uA
-xpsns sns1 pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcsns IB_SNS pcas sns1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * IB_SS, 1 uA
 xpss ss1 pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

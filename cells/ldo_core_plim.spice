@@ -1,5 +1,5 @@
 * ldo_core_plim: ldo_core with the power-limit limiter, schematic only
-.subckt ldo_core_plim VIN GND VOUT FB SS GATE LIMIT IB_OTA IB_DRV IB_LIM IB_SNS OFF OFFB BLANK
+.subckt ldo_core_plim VIN GND VOUT FB SS GATE LIMIT IB_OTA IB_DRV IB_LIM VTH VTB OFF OFFB BLANK
 
 * error amplifier: soft-start reference against FB
 xota VIN GND SS FB DRIVE IB_OTA ota
@@ -11,7 +11,7 @@ xdriver VIN GND DRIVE GATE IB_DRV OFF OFFB driver
 xsense VIN GND GATE VOUT S1 S2 PBIAS sense
 
 * foldback limiter with the power term, sources into GATE through LIMIT
-* Its threshold is IB_SNS through resistors matched to the sense resistors.
-xlimiter VIN GND VOUT S1 S2 LIMIT IB_LIM IB_SNS BLANK PBIAS limiter_plim
+* Its threshold VTH is a tap of VREF, lowered by shorting VTB.
+xlimiter VIN GND VOUT S1 S2 LIMIT IB_LIM VTH VTB BLANK PBIAS limiter_plim
 
 .ends ldo_core_plim

@@ -1,5 +1,5 @@
 * limiter: two-mirror foldback current limit
-.subckt limiter VIN GND VOUT S1 S2 GATE IB VTH BLANK PBIAS
+.subckt limiter VIN GND VOUT S1 S2 GATE IB VTH VTB BLANK PBIAS
 
 * bias
 * long diode for the 1 uA bias
@@ -17,24 +17,10 @@ xpullup2 FOLDG PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 a
 * one unit, 0.25 uA into the level tap, sets I_sc
 xoffset TAP PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* threshold and sense resistors
-* Every resistor is one 35 kOhm unit or a group of them. VTH takes a 1 uA copy of the
-* IBIAS pin's current from the bias block through ten units in series, and R_S is twenty in parallel, so
-* I_cap = 500 x 1 uA x 10 x 20 = 100 mA whatever the resistor corner and temperature.
-* VTH 0.35 V
-xrth1 VTH RT1 GND sky130_fd_pr__res_high_po_0p69 l=73
-xrth2 RT1 RT2 GND sky130_fd_pr__res_high_po_0p69 l=73
-xrth3 RT2 RT3 GND sky130_fd_pr__res_high_po_0p69 l=73
-xrth4 RT3 RT4 GND sky130_fd_pr__res_high_po_0p69 l=73
-xrth5 RT4 RT5 GND sky130_fd_pr__res_high_po_0p69 l=73
-xrth6 RT5 RT6 GND sky130_fd_pr__res_high_po_0p69 l=73
-xrth7 RT6 VTB GND sky130_fd_pr__res_high_po_0p69 l=73
-* three units shorted while the fold is blanked or VOUT is low, a 70 mA cap during the
-* soft-start and at a short
-xrth8 VTB RT8 GND sky130_fd_pr__res_high_po_0p69 l=73
-xrth9 RT8 RT9 GND sky130_fd_pr__res_high_po_0p69 l=73
-xrth10 RT9 GND GND sky130_fd_pr__res_high_po_0p69 l=73
-* 4 um: 1 kOhm or less against the 105 kOhm it shorts
+* threshold switches
+* VTH comes from a tap of VREF in refdiv. Shorting VTB lowers it to 70%, a 70 mA cap
+* during the soft-start and at a short.
+* 4 um: 1 kOhm or less against the 330 kOhm it shorts
 xthblank VTB BLANK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same size, switched by VLOW
 xthlow VTB VLOW GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -52,7 +38,8 @@ xlowclamp1 VLOW VLOW LOWMID GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.2
 xlowclamp2 LOWMID LOWMID GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.1 pF takes the pull-up's gate edge as the bias starts, which left VLOW 5 mV below ground
 xclow VLOW GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* R_S, 1.75 kOhm
+* sense resistors
+* R_S, 1.75 kOhm, twenty 35 kOhm units
 xrsense1 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
 xrsense2 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
 xrsense3 S1 GND GND sky130_fd_pr__res_high_po_0p69 l=73
@@ -86,11 +73,12 @@ xrfold9 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
 xrfold10 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
 
 * fold level
-* 1.04 MOhm over 663 kOhm, slope 0.39, about 1 uA from VOUT
-xrtop VOUT LEVEL GND sky130_fd_pr__res_high_po_0p35 l=1038
-xrbottom LEVEL TAP GND sky130_fd_pr__res_high_po_0p35 l=256
-* 407 kOhm, about 62 mV of offset at LEVEL, I_sc near 10 mA
-xrtap TAP GND GND sky130_fd_pr__res_high_po_0p35 l=407
+* slope 0.5, so the fold line is about 25% above the cap at VOUT 1.71 V and the
+* knee sits near VOUT 1.35 V, well below the onset
+xrtop VOUT LEVEL GND sky130_fd_pr__res_high_po_0p35 l=760
+xrbottom LEVEL TAP GND sky130_fd_pr__res_high_po_0p35 l=258.4
+* 500 kOhm, about 62 mV of offset at LEVEL, I_sc near 10 mA
+xrtap TAP GND GND sky130_fd_pr__res_high_po_0p35 l=501.6
 
 * cap comparator
 * pair wells tied to the tails

@@ -6,19 +6,19 @@
 .subckt marfold_plim_split VIN GND VOUT VREF IBIAS EN FBD FB GATE LIMIT
 
 * bias, enable, UVLO and the off signal
-xbias VIN GND IBIAS EN HOT OFF OFFB IB_OTA IB_DRV IB_LIM IB_SNS IB_SS IB_TH bias
+xbias VIN GND IBIAS EN HOT OFF OFFB IB_OTA IB_DRV IB_LIM IB_SS IB_TH bias
 
 * reference taps and soft-start
 * The soft-start clamp reads FB on the error amplifier's side. Its leakage at
 * 125 C is a second, positive path from FB to VOUT, and a loop probe must see
 * both paths.
-xrefdiv VIN GND VREF OFF FB SS VTRIP VREL IB_SS BLANK refdiv
+xrefdiv VIN GND VREF OFF FB SS VTRIP VREL VTH VTB IB_SS BLANK refdiv
 
 * thermal shutdown, biased from EN alone
 xthermal VIN GND VTRIP VREL HOT IB_TH thermal
 
 * core with the power-limit limiter
-xcore VIN GND VOUT FB SS GATE LIMIT IB_OTA IB_DRV IB_LIM IB_SNS OFF OFFB BLANK ldo_core_plim
+xcore VIN GND VOUT FB SS GATE LIMIT IB_OTA IB_DRV IB_LIM VTH VTB OFF OFFB BLANK ldo_core_plim
 
 * pass array, schematic with estimated wire loads
 xpass VIN_PASS GATE_PASS VOUT_PASS pass

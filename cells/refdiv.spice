@@ -1,15 +1,28 @@
 * marfold reference taps and soft-start
-.subckt refdiv VIN GND VREF OFF FB SS VTRIP VREL IB_SS BLANK
+.subckt refdiv VIN GND VREF OFF FB SS VTRIP VREL VTH VTB IB_SS BLANK
 
-* tap string
-* 1.6 MOhm keeps the VREF load at 0.75 uA (0.88 uA at low res)
-xrs4 VREF upper GND sky130_fd_pr__res_high_po_0p35 l=800
-* 0.600 V
-xrs3 upper VREL GND sky130_fd_pr__res_high_po_0p35 l=181
+* thermal taps
+* 4.8 MOhm, 0.25 uA. With the limit string the VREF load stays under 0.9 uA at
+* every corner, also while the lowered cap shorts part of that string.
+xrs4 VREF upper GND sky130_fd_pr__res_high_po_0p35 l=2400
+xrs3 upper VREL GND sky130_fd_pr__res_high_po_0p35 l=543
 * VREL 0.464 V, release near 135 C
-xrs2 VREL VTRIP GND sky130_fd_pr__res_high_po_0p35 l=61
+xrs2 VREL VTRIP GND sky130_fd_pr__res_high_po_0p35 l=183
 * VTRIP 0.418 V, trip near 158 C
-xrs1 VTRIP GND GND sky130_fd_pr__res_high_po_0p35 l=558
+xrs1 VTRIP GND GND sky130_fd_pr__res_high_po_0p35 l=1674
+
+* limit threshold
+* VTH sets the first mirror's cap, I_cap = 500 VTH / R_S. The lower leg is n+ poly,
+* whose sheet resistance and width bias move further with the corners and temperature
+* than res_high_po's, so VTH rises where R_S does and the onset spread over the corners
+* drops from about +/-19% to +/-10%.
+* 2.1 MOhm, 0.4 uA
+xrt VREF VTH GND sky130_fd_pr__res_high_po_0p35 l=2154
+* VTH 0.342 V
+xrta VTH VTB sky130_fd_pr__res_generic_po w=0.33 l=3039
+* The limiter shorts VTB to ground while the fold is blanked or VOUT is low, which
+* lowers VTH to 0.240 V, a 70 mA cap.
+xrtb VTB GND sky130_fd_pr__res_generic_po w=0.33 l=1822
 
 * bias from IB_SS
 * Every ratio below is a count of identical units, so the ramp rate holds over corners.

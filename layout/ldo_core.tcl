@@ -16,7 +16,7 @@ set track_pitch 0.6
 set cell_gap 1.6
 set row_gap 1.5
 set spine_pitch 0.8
-set ports {VIN GND VOUT FB SS GATE LIMIT IB_OTA IB_DRV IB_LIM IB_SNS OFF OFFB BLANK}
+set ports {VIN GND VOUT FB SS GATE LIMIT IB_OTA IB_DRV IB_LIM VTH VTB OFF OFFB BLANK}
 set wide {VIN 1.2 GND 1.2 GATE 0.6 LIMIT 0.6 driver.SRC 0.6}
 set spine_nets [concat $ports ota.LAG]
 
@@ -493,28 +493,26 @@ proc segments {lengths seg} {
 proc limiter_resistors {} {
     # fold level string, xrtop : xrbottom : xrtap in segments of one length, tapped at
     # LEVEL and TAP
-    lassign [segments {1038 256 407} 15] l counts
+    lassign [segments {760 258.4 501.6} 15.2] l counts
     lassign $counts top bottom tap
     set level [expr {$top + $bottom}]
     set end [expr {$level + $tap}]
     resistors limiter_res_level res_high_po_0p35 $l [expr {$end + 2}] [list [list \
         VOUT [span 1 $top] limiter.LEVEL [span [expr {$top + 1}] $level] limiter.TAP [span [expr {$level + 1}] $end] GND]]
 
-    # The threshold (T), sense (S) and fold (F) units in one array, interleaved in a
-    # pattern mirrored about its middle. R_T is ten in series from IB_SNS, tapped at VTB
-    # after seven, R_S twenty and R_F ten in parallel to GND.
+    # The sense (S) and fold (F) units in one array, interleaved in a pattern mirrored
+    # about its middle, R_S twenty and R_F ten in parallel to GND. The T places are
+    # dummies on GND, so that every S and F unit has the same neighbours.
     set half [string repeat STSF 5]
     set pattern [split $half[string reverse $half] ""]
     set chains {}
-    set threshold {}
     foreach unit $pattern index [span 1 [llength $pattern]] {
         switch $unit {
-            T { lappend threshold $index }
+            T {}
             S { lappend chains [list S1 $index GND] }
             F { lappend chains [list S2 $index GND] }
         }
     }
-    lappend chains [list IB_SNS [lrange $threshold 0 6] limiter.VTB [lrange $threshold 7 end] GND]
     resistors limiter_res_units res_high_po_0p69 73 [expr {[llength $pattern] + 2}] $chains
 }
 
@@ -527,7 +525,7 @@ proc limiter_cells {part} {
             dummy limiter_bias_dummy_right nfet_g5v0d10v5 2 4 1 GND
             mos limiter_blank nfet_g5v0d10v5 1 0.5 {limiter.TAIL2 GND limiter.TAP} {BLANK BLANK} GND
             # threshold shorts, VOUT-low detector with its clamp diodes, and the replica's sink
-            mos limiter_vtb nfet_g5v0d10v5 4 0.5 {GND limiter.VTB GND} {BLANK limiter.VLOW} GND
+            mos limiter_vtb nfet_g5v0d10v5 4 0.5 {GND VTB GND} {BLANK limiter.VLOW} GND
             mos limiter_low nfet_g5v0d10v5 1 1 {limiter.VLOW GND limiter.LOWMID limiter.VLOW} \
                 {VOUT limiter.LOWMID limiter.VLOW} GND
             mos limiter_repsink nfet_g5v0d10v5 0.5 20 {limiter.REPB GND} {IB_LIM} GND
@@ -553,7 +551,7 @@ proc limiter_cells {part} {
             mos limiter_pbias pfet_g5v0d10v5 2 4 $cols [lrepeat 21 limiter.PBIAS] VIN
             dummy limiter_pbias_dummy_right pfet_g5v0d10v5 2 4 1 VIN
             # comparator pairs as A-B-B-A, each in a well tied to its tail
-            foreach n {1 2} sense {S1 S2} ref {IB_SNS limiter.LEVEL} {
+            foreach n {1 2} sense {S1 S2} ref {VTH limiter.LEVEL} {
                 set tail limiter.TAIL$n
                 dummy limiter_pair${n}_dummy_left pfet_g5v0d10v5 4 2 1 $tail
                 mos limiter_pair$n pfet_g5v0d10v5 4 2 \

@@ -24,7 +24,7 @@ let current = i(vforce)
 let sense = v(xdut.xcore.s1)
 let fold = v(xdut.xcore.s2)
 let level = v(xdut.xcore.@LEVEL@)
-let threshold = v(xdut.ib_sns)
+let threshold = v(xdut.vth)
 let blank = v(xdut.blank)
 let output = v(vout)
 wrdata sense_@NAME@.txt current sense fold level threshold blank output

@@ -22,7 +22,7 @@ vhold xdut.xcore.@CAPG@ 0 @HOLD@
 tran 2u 5.5m
 let balance = i(vhold)
 meas tran trip find v(xdut.xcore.s1) when balance=0 cross=last
-meas tran threshold find v(xdut.ib_sns) at=5.5m
+meas tran threshold find v(xdut.vth) at=5.5m
 meas tran blank find v(xdut.blank) at=5.5m
 let trip_v = trip
 let threshold_v = threshold
