@@ -22,8 +22,9 @@ class StressError(ValueError):
     pass
 
 
-# Terminal count of the kit devices used here, by name prefix
+# Terminal count of the kit devices used here, by name prefix, the first match counting
 KIT_TERMINALS = {
+    "sky130_fd_pr__res_generic_po": 2,
     "sky130_fd_pr__pfet_": 4,
     "sky130_fd_pr__nfet_": 4,
     "sky130_fd_pr__res_": 3,

@@ -95,3 +95,9 @@ def test_missing_run_prints_no_figure(tmp_path, capsys):
     write_ascii(tmp_path / "stress_a.raw", "Transient Analysis", waveforms())
     assert stress.main([str(tmp_path), "--expect", "2"]) == 1
     assert "stress_v" not in capsys.readouterr().out
+
+
+def test_poly_resistor_has_two_terminals():
+    found = dict(stress.devices(CASES / "stress_poly.sp"))
+    assert found["xdut.xupper"] == ["input", "tap"]
+    assert found["xdut.xlower"] == ["tap", "0"]
