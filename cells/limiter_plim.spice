@@ -73,8 +73,8 @@ xrfold9 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
 xrfold10 S2 GND GND sky130_fd_pr__res_high_po_0p69 l=73
 
 * fold level
-* slope 0.5, so the fold line is about 25% above the cap at VOUT 1.71 V and the
-* knee sits near VOUT 1.35 V, well below the onset
+* slope 0.5, so the fold line is about 40% above the cap at VOUT 1.71 V and the
+* knee sits near VOUT 1.2 V, well below the onset
 xrtop VOUT LEVEL GND sky130_fd_pr__res_high_po_0p35 l=760
 xrbottom LEVEL TAP GND sky130_fd_pr__res_high_po_0p35 l=258.4
 * 500 kOhm, about 62 mV of offset at LEVEL, I_sc near 10 mA

@@ -231,6 +231,42 @@ Model onset 9.4% off at ff_hot
    comparator's current into CAPG balances, and the model uses it in place
    of V_TH. The agreement is 0.7 to 2.1% (``model``, extracted core).
 
+Onset following the IBIAS pin (tt, -21% and +11% for IBIAS -/+20%)
+   With V_TH made from a 1 uA copy of the IBIAS pin's current through R_T,
+   the onset was 74.8, 94.3 and 104.3 mA at 1.6, 2.0 and 2.4 uA (extracted
+   core). V_TH is now a tap of VREF on a string of its own in refdiv, 0.4 uA
+   through 3 MOhm, and the lowered cap shorts the bottom of its lower leg to
+   ground. The thermal taps' string went from 1.6 to 4.8 MOhm, so that the
+   two strings together draw at most 0.83 uA from VREF (ff_cold, during a
+   start, from a transient of the sign-off testbench ``start_short``). The
+   onset now moves 0.24% over that range (``ibias``, sign-off run of
+   revision 305647c, extracted core).
+
+Onset spread of a res_high_po tap (an estimate, 73 to 113 mA)
+   With R_T gone, I_cap = N V_TH / R_S follows R_S, and the kit's 35 kOhm
+   unit is 1.189, 1.089, 0.842 and 0.919 times its tt value at ss_hot,
+   ss_cold, ff_cold and ff_hot (DC runs of the unit with the sign-off
+   corners' model files). Scaled by those factors, the onset of the design
+   with R_T (87.2 to 96.0 mA, ``limit`` at revision c8c6f53, extracted core)
+   becomes 73 to 113 mA for a tap of res_high_po alone, which the centred
+   rows at 80 and 110 mA cannot hold. The n+ poly resistor moves further:
+   at W 0.33 um its value is 1.37 and 0.76 times its tt value at ss_hot and
+   ff_cold, because its sheet resistance, its temperature coefficient and
+   the poly width bias of the MOS corner all push it the same way as R_S.
+   With the lower leg of the tap in n+ poly, V_TH is 0.383 V at ss_hot and
+   0.315 V at ff_cold against 0.342 V at tt, and the onset spans
+   85.1 to 102.5 mA (``limit``, sign-off run of revision 305647c, extracted core).
+
+Fold knee at the onset (ss_hot)
+   The fold level's slope of 0.39 put the fold line level with the cap near
+   VOUT 1.71 V, so at ss_hot the limit was 88.9 mA at VOUT 1.746 V, 87.0 mA
+   at 1.71 V and 77.8 mA at 1.5 V (``foldback``'s forcing source, revision
+   c8c6f53, extracted core). The slope is now 0.5, with the offset kept at
+   62 mV by a longer TAP resistor, so the short-circuit current does not move
+   and the knee sits near VOUT 1.2 V (the model's fold line at tt). The limit
+   line falls at most 0.44% from 1.74 V down to 1.5 V (``foldback``,
+   sign-off run of revision 305647c, extracted core).
+
 Layout
 ------
 
@@ -307,6 +343,13 @@ Thermal trip 2.6 C low at tt
    of hysteresis (``thermal``). A half-width copy with a quarter-tail sink let
    o2 glitch high while OFF was releasing and raised the start-up figure to
    5.504 V. The stage is back to its first sizes.
+
+Thermal trip 1.4 C higher at ff with the 4.8 MOhm tap string
+   With the thermal taps' string at three times its resistance, the trip at
+   ff moved from 152.3 to 153.8 C and the release from 132.4 to 132.6 C
+   (``thermal``, sign-off runs of revisions db2c398 and 305647c, extracted
+   core), so the hysteresis there rose from 19.9 to 21.2 C. The shift fits
+   junction leakage onto the taps' higher impedance, which was not checked.
 
 Device stress at start-up
 -------------------------
@@ -439,6 +482,32 @@ Limit-loop probe at an onset set by the ceiling (ss transistors, low resistors, 
    probe reads a loop gain of 1e-10 there, which the measurement refuses. The
    onset itself stays in range (``limit``, 109.3 to 110.4 mA). See
    ``doc/crossings.rst``.
+
+Limit and foldback testbenches at 60% of the sign-off time
+   Both testbenches started the regulator afresh at every VIN level and held
+   a 1 us time step throughout, so ``limit`` took 61 s and ``foldback`` 59 s
+   of ngspice time at tt, and their mismatch rows run them 30 times at three
+   corners. Each now starts once, at the corner supply, and reaches the other
+   levels by 20 us supply edges through the 50 mOhm source, with a 10 us
+   step. ``limit`` backs the load off to 60 mA after each ramp, and its load
+   eases off between 1.6 and 1.45 V, so past the onset VOUT stays in that
+   band instead of collapsing into the fold and is regulated again within
+   0.8 ms. ``foldback`` pulls VOUT back to 0 V in 0.2 ms after each ramp and
+   holds it there for 0.4 ms before the next. The forcing ramp stays at 3 ms
+   because FB must not outrun the soft-start. With the load rising at
+   100 mA/ms the onset at ss_hot and VIN 5.5 V read 1.1% above a ramp ten
+   times slower, so the load rises at 30 mA/ms. The runs now take 8.7 and
+   12.1 s at tt. On the circuit of revision c8c6f53 (extracted core), every
+   figure is within 0.09% of the earlier testbenches and within 0.22% of
+   copies with every ramp and edge ten times slower at tt and ss_hot, and
+   within 0.05% of the earlier testbenches in three mismatch samples at
+   ff_cold. The copies were run outside the repository and are not kept.
+
+Stress checker refused the n+ poly resistor
+   The checker counted three terminals for every kit resistor, and the kit's
+   res_generic_po has two, so ``startup`` printed no stress figure once the
+   threshold tap used it. The checker's table now gives res_generic_po two
+   terminals, ahead of the other resistors.
 
 Error and noise model
 ---------------------

@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in
 it, working concrete cases by hand from the kit's model cards. A second reading
 of the plan and the specification added cases 10 to 12, and a review of the
 first transistor-level design added cases 13 to 19. A review of the limiter at
-its fault edges on the extracted core added cases 20 to 23. Each case below held
+its fault edges on the extracted core added cases 20 to 23, and a review of
+the redesigned limiter (revision c8c6f53) added cases 24 to 26. Each case below held
 for the plan as written. The table gives the failing case, its severity, the
 fix taken into the design and the testbench or run that covers it. Rows are
 named as in ``signoff/marfold.limits.toml``.
@@ -304,3 +305,47 @@ named as in ``signoff/marfold.limits.toml``.
        (30 samples, three sigma, ss_hot and ff_cold). The sign-off run of
        revision db2c398 gives a margin of 3.86 mA and 3.43 to 17.35 mA at
        ff_cold, extracted core.
+   * - 24
+     - tt, VIN 5.0 V, IBIAS at 1.6, 2.0 and 2.4 uA through its source
+       impedance: the onset was 74.8, 94.3 and 104.3 mA (extracted core),
+       -21% and +11%, because V_TH was a copy of the IBIAS pin's current
+       through R_T. The specification gives the pin no tolerance and places
+       the threshold on the reference.
+     - serious
+     - V_TH is a tap of VREF again, on a string of its own in refdiv whose
+       upper leg is res_high_po and whose lower leg is n+ poly
+       (res_generic_po), so V_TH rises with the corners and temperature where
+       R_S does. The lowered cap shorts the lower leg's bottom part. IB_SNS
+       and R_T are gone, and the thermal taps' string went to 4.8 MOhm, so
+       the VREF load stays under 1 uA.
+     - Rows ``limit_onset_ibias_shift`` (``ibias``, at most 5% over 1.6 to
+       2.4 uA, tt), ``function_ibias_low`` and ``function_ibias_high`` (a
+       start into 36 Ohm within 3% at both ends), with the onset rows at
+       every corner and under mismatch. The sign-off run of revision 305647c
+       gives 0.24% and 85.1 to 102.5 mA over the corners, extracted core.
+   * - 25
+     - ss_hot, VOUT forced down from 1.746 V: the fold line was 88.9 mA at
+       its top, 87.0 mA at 1.71 V and 77.8 mA at 1.5 V (extracted core), so
+       the second mirror already lowered the limit at the onset. The fold
+       level's slope (0.39 of VOUT) put the fold line level with the cap near
+       VOUT 1.71 V.
+     - moderate
+     - The fold level's slope is 0.5 with its offset kept at 62 mV, which
+       puts the knee near VOUT 1.2 V with the short-circuit current
+       unchanged.
+     - Row ``limit_flat_to_1v5`` (``foldback``, largest fall of the limit line
+       from VOUT 1.74 V down to 1.5 V, at most 2%, every corner). The
+       sign-off run of revision 305647c gives at most 0.44%, extracted core.
+   * - 26
+     - A clean clone's ``.ci/run`` of revision c8c6f53 took 4384 s on 8 cores
+       with other work on the machine. ``limit`` and ``foldback`` used 60% of
+       sign-off's CPU, because each started the regulator afresh at every VIN
+       level with a 1 us step, and their mismatch rows repeat them 30 times
+       at three corners.
+     - moderate
+     - Both testbenches start once and reach the other VIN levels by supply
+       edges, with a 10 us step and a 30 mA/ms load ramp (see
+       ``doc/design_notes.rst`` for the comparison with runs ten times
+       slower).
+     - The clean clone's ``.ci/run`` of revision 305647c took 1494 s on 8
+       cores.

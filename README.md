@@ -1,6 +1,6 @@
 # marfold
 
-marfold is a 1.8 V, 50 mA low-dropout regulator for the sky130 process, fed from a 3.3 V or 5 V system rail (3.0 to 5.5 V). The pass device is a 4 mm g5v0d10v5 PMOS driven as a current mirror of its gate driver, so the driver can pull the pass gate close to ground in dropout. Its current limit is a two-mirror foldback limiter. The first sense mirror caps the output current near 100 mA, set by a copy of the IBIAS pin's current through resistor units matched to the sense resistor, so the cap does not follow the resistor corner. The second mirror lowers that cap as VOUT falls, so a hard short folds back to about 10 mA and the regulator restarts into its full 36 Ohm load by itself. The sense drains are held at VOUT by an equaliser down to a short, so the sense ratio holds at any VOUT. The second mirror is blanked from each start until the soft-start ends, or at most 4 ms after EN rises while the output is held low, so marfold also starts into a load that draws its full current at any VOUT. While it is blanked, and whenever VOUT is below about one NMOS threshold, the cap is lowered to about 70 mA, so a start into a short stays near the cap. A short while running is caught within a microsecond by fast paths that do not integrate. A linear soft-start, an undervoltage lockout and a thermal shutdown with hysteresis complete it. Every block is a hand-written transistor-level SPICE subcircuit on the kit's devices. The core (error amplifier, driver, limiter and sense devices) is drawn by a Magic script from the kit's device generators, and every sign-off row runs on its extraction.
+marfold is a 1.8 V, 50 mA low-dropout regulator for the sky130 process, fed from a 3.3 V or 5 V system rail (3.0 to 5.5 V). The pass device is a 4 mm g5v0d10v5 PMOS driven as a current mirror of its gate driver, so the driver can pull the pass gate close to ground in dropout. Its current limit is a two-mirror foldback limiter. The first sense mirror caps the output current where the sensed voltage across a res_high_po resistor reaches V_TH, a tap of the 1.2 V reference. The tap's lower leg is n+ poly, which moves with the process corner and temperature further than res_high_po does, so V_TH rises where the sense resistor does and the onset stays between 85 and 103 mA over the corners. The second mirror lowers that cap as VOUT falls, so a hard short folds back to about 10 mA and the regulator restarts into its full 36 Ohm load by itself. The sense drains are held at VOUT by an equaliser down to a short, so the sense ratio holds at any VOUT. The second mirror is blanked from each start until the soft-start ends, or at most 4 ms after EN rises while the output is held low, so marfold also starts into a load that draws its full current at any VOUT. While it is blanked, and whenever VOUT is below about one NMOS threshold, the cap is lowered to about 70 mA, so a start into a short stays near the cap. A short while running is caught within a microsecond by fast paths that do not integrate. A linear soft-start, an undervoltage lockout and a thermal shutdown with hysteresis complete it. Every block is a hand-written transistor-level SPICE subcircuit on the kit's devices. The core (error amplifier, driver, limiter and sense devices) is drawn by a Magic script from the kit's device generators, and every sign-off row runs on its extraction.
 
 ```
  VIN ─┬─────────┬────────────┬──────────────┬────────────────────────┐
@@ -8,66 +8,70 @@ marfold is a 1.8 V, 50 mA low-dropout regulator for the sky130 process, fed from
     bias     thermal     driver diode ── GATE ──────────── pass ── VOUT ── divider ── FB
   IBIAS EN   (pnp_05v5)   ceiling │        │ └── sense mirrors ─┐    │
   UVLO  │       │                 │        ▲                    │    1 uF + ESR
-      OFF ◄── HOT         NMOS stage    limiter ◄── first mirror: R_S against IB_SNS x R_T
+      OFF ◄── HOT         NMOS stage    limiter ◄── first mirror: R_S against VTH, a tap of VREF
       │                        ▲               ◄── second mirror: R_F against a VOUT-dependent level
       └─► driver off, GATE to VIN, soft-start discharged
- VREF ── refdiv (taps, soft-start SS) ── OTA (SS against FB) ─┘
+ VREF ── refdiv (VTH, thermal taps, soft-start SS) ── OTA (SS against FB) ─┘
 ```
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of revision db2c398 (`signoff run signoff/marfold.toml` and `signoff run signoff/ldo_core.toml`), with ldo_core taken from its layout (C only) and the other blocks from their schematics, over the five corners of the locked limits. The power-limit variant's rows (plim) run on its schematic. Mismatch rows use 30 fixed-seed samples at the corner named. Rows marked (own) are the project's own, and (stretch) gate nothing.
+The figures come from `.ci/run` on a clean clone of revision 305647c (`signoff run signoff/marfold.toml` and `signoff run signoff/ldo_core.toml`), with ldo_core taken from its layout (C only) and the other blocks from their schematics, over the five corners of the locked limits. That run took 1494 s on 8 cores. The revisions after it change comments and documents only. The power-limit variant's rows (plim) run on its schematic. Mismatch rows use 30 fixed-seed samples at the corner named. Rows marked (own) are the project's own, and (stretch) gate nothing.
 
 | Row | Limit | Sign-off run | Where | Status |
 |---|---|---|---|---|
-| quiescent_current | at most 120 uA | 114.15 uA | tt | met |
-| vout_low | at least 1.746 V | 1.7983 V | ss_hot | met |
-| vout_high | at most 1.854 V | 1.8011 V | ss_hot | met |
-| vout_low_mismatch | at least 1.746 V | 1.7627 V | tt, 3 sigma | met |
-| vout_high_mismatch | at most 1.854 V | 1.8298 V | tt, 3 sigma | met |
-| dropout | at most 600 mV | 583.27 mV | ss_cold | met |
-| phase_margin | at least 45 deg | 49.965 deg | ff_cold | met |
+| quiescent_current | at most 120 uA | 113.25 uA | tt | met |
+| vout_low | at least 1.746 V | 1.7985 V | ss_hot | met |
+| vout_high | at most 1.854 V | 1.8012 V | ss_hot | met |
+| vout_low_mismatch | at least 1.746 V | 1.7497 V | tt, 3 sigma | met |
+| vout_high_mismatch | at most 1.854 V | 1.8427 V | tt, 3 sigma | met |
+| dropout | at most 600 mV | 583.24 mV | ss_cold | met |
+| phase_margin | at least 45 deg | 49.967 deg | ff_cold | met |
 | undershoot | at most 90 mV | 26.159 mV | ss_hot | met |
-| limit_onset_low | at least 70 mA | 87.243 mA | ss_hot | met |
-| limit_onset_high | at most 120 mA | 95.958 mA | ss_cold | met |
-| limit_onset_low_mismatch | at least 70 mA | 80.846 mA | tt, 3 sigma | met |
-| limit_onset_high_mismatch | at most 120 mA | 108.02 mA | tt, 3 sigma | met |
-| short_circuit | 3 to 20 mA | 9.4498 to 10.844 mA | ff_hot, ss_cold | met |
-| fold_above_load_line | at least 0 mA | 9.263 mA | ss_hot | met |
-| restart | 1.746 to 1.854 V | 1.7987 to 1.799 V | ff_hot, ss_cold | met |
-| function_typical | 1.746 to 1.854 V | 1.7989 to 1.7989 V | tt | met |
-| function | 1.746 to 1.854 V | 1.7987 to 1.7989 V | ff_hot, ss_cold | met |
-| startup_overshoot | at most 1.854 V | 1.8081 V | ff_hot | met |
+| limit_onset_low | at least 70 mA | 85.098 mA | ss_hot | met |
+| limit_onset_high | at most 120 mA | 102.48 mA | ff_cold | met |
+| limit_onset_low_mismatch | at least 70 mA | 81.428 mA | tt, 3 sigma | met |
+| limit_onset_high_mismatch | at most 120 mA | 103.21 mA | tt, 3 sigma | met |
+| short_circuit | 3 to 20 mA | 9.5923 to 10.98 mA | ff_hot, ss_cold | met |
+| fold_above_load_line | at least 0 mA | 9.3723 mA | ss_hot | met |
+| restart | 1.746 to 1.854 V | 1.7988 to 1.7991 V | ff_hot, ss_cold | met |
+| function_typical | 1.746 to 1.854 V | 1.799 to 1.799 V | tt | met |
+| function | 1.746 to 1.854 V | 1.7988 to 1.7991 V | ff_hot, ss_cold | met |
+| startup_overshoot | at most 1.854 V | 1.8082 V | ff_hot | met |
 | startup_stress | at most 5.5 V | 5.51 V | ff_hot | missed, in signoff/pending |
-| limit_loop_stability | at least 45 deg | 53.822 deg | ff_cold | met |
-| model_agreement | at most 8 % | 2.0835 % | ss_hot | met |
-| psr_1k | at least 50 dB | 51.507 dB | ff_hot | met (stretch) |
-| thermal_trip | 135 to 165 C | 152.34 to 159.98 C | ff_cold, ss_hot | met (stretch) |
-| thermal_hysteresis | at least 20 C | 19.903 C | ff_cold | missed (stretch) |
-| thermal_release_above_range (own) | at least 125 C | 132.44 C | ff_cold | met |
-| thermal_restart_125c (own) | 1.746 to 1.854 V | 1.7987 to 1.7989 V | ff_cold, ss_hot | met |
-| start_current_load (own) | 1.746 to 1.854 V | 1.7985 to 1.799 V | ff_hot, ss_cold | met |
-| start_short_circuit (own) | 3 to 20 mA | 9.2594 to 10.797 mA | ss_hot, ss_cold | met |
-| start_short_peak (own) | at most 150 mA | 104.94 mA | ss_hot | met |
-| short_fast_time (own) | at most 1 us | 0.70452 us | tt | met |
-| phase_margin_light (own) | at least 45 deg | 47.502 deg | ff_cold | met |
-| vout_no_load (own) | 1.746 to 1.854 V | 1.7991 to 1.8035 V | ss_cold, ff_hot | met |
-| limit_onset_centred_low (own) | at least 80 mA | 87.243 mA | ss_hot | met |
-| limit_onset_centred_high (own) | at most 110 mA | 95.958 mA | ss_cold | met |
-| limit_onset_low_mismatch_ss_hot (own) | at least 70 mA | 81.235 mA | ss_hot, 3 sigma | met |
-| limit_onset_high_mismatch_ff_cold (own) | at most 120 mA | 110.71 mA | ff_cold, 3 sigma | met |
-| fold_above_load_line_mismatch (own) | at least 0 mA | 3.8601 mA | ff_cold, 3 sigma | met |
-| short_circuit_mismatch (own) | 3 to 20 mA | 3.431 to 17.347 mA | ff_cold, 3 sigma | met |
-| model_onset_low (own) | at least 70 mA | 87.639 mA | ss_hot | met |
-| model_onset_high (own) | at most 120 mA | 95.252 mA | tt | met |
-| plim_limit_5v5 (own) | at least 50 mA | 52.737 mA | ff_hot | met |
-| plim_power (own) | at most 275 mW | 259.46 mW | ss_cold | met |
-| plim_restart (own) | 1.746 to 1.854 V | 1.7984 to 1.799 V | ff_hot, ss_cold | met |
-| plim_start_current_load (own) | 1.746 to 1.854 V | 1.7984 to 1.799 V | ff_hot, ss_cold | met |
-| plim_phase_margin (own) | at least 45 deg | 62.935 deg | ff_cold | met |
-| core_function (ldo_core) | 1.746 to 1.854 V | 1.7987 to 1.7989 V | ff_hot, ss_cold | met |
+| limit_loop_stability | at least 45 deg | 53.301 deg | ff_cold | met |
+| model_agreement | at most 8 % | 2.1456 % | ss_cold | met |
+| psr_1k | at least 50 dB | 51.509 dB | ff_hot | met (stretch) |
+| thermal_trip | 135 to 165 C | 153.78 to 160.16 C | ff_cold, ss_cold | met (stretch) |
+| thermal_hysteresis | at least 20 C | 21.165 C | ff_cold | met (stretch) |
+| thermal_release_above_range (own) | at least 125 C | 132.62 C | ff_cold | met |
+| thermal_restart_125c (own) | 1.746 to 1.854 V | 1.7988 to 1.799 V | ff_cold, ss_cold | met |
+| start_current_load (own) | 1.746 to 1.854 V | 1.7987 to 1.7991 V | ff_hot, ss_cold | met |
+| start_short_circuit (own) | 3 to 20 mA | 9.3547 to 10.915 mA | ss_hot, ss_cold | met |
+| start_short_peak (own) | at most 150 mA | 102.41 mA | ff_hot | met |
+| short_fast_time (own) | at most 1 us | 0.69485 us | tt | met |
+| phase_margin_light (own) | at least 45 deg | 47.588 deg | ff_cold | met |
+| vout_no_load (own) | 1.746 to 1.854 V | 1.7992 to 1.8037 V | ss_cold, ff_hot | met |
+| limit_onset_centred_low (own) | at least 80 mA | 85.098 mA | ss_hot | met |
+| limit_onset_centred_high (own) | at most 110 mA | 102.48 mA | ff_cold | met |
+| limit_onset_low_mismatch_ss_hot (own) | at least 70 mA | 78.333 mA | ss_hot, 3 sigma | met |
+| limit_onset_high_mismatch_ff_cold (own) | at most 120 mA | 113.87 mA | ff_cold, 3 sigma | met |
+| fold_above_load_line_mismatch (own) | at least 0 mA | 4.201 mA | ff_cold, 3 sigma | met |
+| short_circuit_mismatch (own) | 3 to 20 mA | 3.5546 to 19.155 mA | ff_cold, 3 sigma | met |
+| limit_flat_to_1v5 (own) | at most 2 % | 0.44345 % | ss_hot | met |
+| limit_onset_ibias_shift (own) | at most 5 % | 0.23658 % | tt | met |
+| function_ibias_low (own) | 1.746 to 1.854 V | 1.799 to 1.799 V | tt | met |
+| function_ibias_high (own) | 1.746 to 1.854 V | 1.799 to 1.799 V | tt | met |
+| model_onset_low (own) | at least 70 mA | 84.246 mA | ss_hot | met |
+| model_onset_high (own) | at most 120 mA | 102.27 mA | ff_cold | met |
+| plim_limit_5v5 (own) | at least 50 mA | 52.798 mA | ff_hot | met |
+| plim_power (own) | at most 275 mW | 256.93 mW | ss_cold | met |
+| plim_restart (own) | 1.746 to 1.854 V | 1.7985 to 1.7991 V | ff_hot, ss_cold | met |
+| plim_start_current_load (own) | 1.746 to 1.854 V | 1.7985 to 1.7991 V | ff_hot, ss_cold | met |
+| plim_phase_margin (own) | at least 45 deg | 62.893 deg | ff_cold | met |
+| core_function (ldo_core) | 1.746 to 1.854 V | 1.7988 to 1.7991 V | ff_hot, ss_cold | met |
 
-The error and noise model in `marfold_model/` takes R_S, R_F and the lag resistor from the core's own extracted resistors, the sense ratios, V_TH and the fold level from a fixture that forces VOUT and the pass gate, the cap comparator's trip point from a block run of its own, and the loop's blocks and the error amplifier's `.noise` from an opened-loop AC run, all at the corner being judged. Its current-limit onset at VIN 3.0 and 5.5 V comes within 0.7 to 2.1% of the transistors' at the five corners (sign-off run, extracted core). The bench `model` also prints the model's short-circuit current, fold margin, phase margin, load and line regulation and integrated noise, the last marked as an estimate.
+The error and noise model in `marfold_model/` takes R_S, R_F and the lag resistor from the core's own extracted resistors, the sense ratios, V_TH and the fold level from a fixture that forces VOUT and the pass gate, the cap comparator's trip point from a block run of its own, and the loop's blocks and the error amplifier's `.noise` from an opened-loop AC run, all at the corner being judged. Its current-limit onset at VIN 3.0 and 5.5 V comes within 0.7 to 2.2% of the transistors' at the five corners (sign-off run, extracted core). The bench `model` also prints the model's short-circuit current, fold margin, phase margin, load and line regulation and integrated noise, the last marked as an estimate.
 
 The power-limit variant `marfold_plim` shares every block but the limiter, whose cap falls as VIN - VOUT rises, so the pass device's dissipation at the limit stays near a 250 mW ceiling. It is simulated on its schematic only (the plim rows above, sign-off run) and is described in the datasheet.
 
@@ -114,7 +118,7 @@ While working on one testbench, run it at one corner with `signoff sim signoff/m
 
 ## Drawn core
 
-`layout/ldo_core.tcl` places every device as a kit generator cell with its own guard ring, in three rows. Gates go up and sources and drains down to bar zones, each net leaves on an m1 escape to an m2 track in a channel above its row, and nets that span rows and the ports run on m1 trunks at the left, where the ports are labelled. Metal 3 and 4 carry the MIM capacitors, which sit over the rows except the OTA's. The sense devices are pass units (W 4, L 0.5) interleaved 1-2-2-1 between dummies, and the equaliser's common-gate devices sit in one orientation about their reference diode. The OTA's pair is P-N-N-P and its loads common-centroid with dummies, and the limiter's pairs are A-B-B-A in wells tied to their tails. R_T, R_S and R_F are 40 identical units in one array, interleaved in a pattern mirrored about its middle, with dummies at both ends. The core is 640 by 213 um, most of it the 130 pF lag capacitor.
+`layout/ldo_core.tcl` places every device as a kit generator cell with its own guard ring, in three rows. Gates go up and sources and drains down to bar zones, each net leaves on an m1 escape to an m2 track in a channel above its row, and nets that span rows and the ports run on m1 trunks at the left, where the ports are labelled. Metal 3 and 4 carry the MIM capacitors, which sit over the rows except the OTA's. The sense devices are pass units (W 4, L 0.5) interleaved 1-2-2-1 between dummies, and the equaliser's common-gate devices sit in one orientation about their reference diode. The OTA's pair is P-N-N-P and its loads common-centroid with dummies, and the limiter's pairs are A-B-B-A in wells tied to their tails. R_S and R_F are 30 of 40 identical units in one array, interleaved in a pattern mirrored about its middle, with the other ten and both ends as dummies. The core is 640 by 213 um, most of it the 130 pF lag capacitor.
 
 ![ldo_core layout, layers below metal 3](doc/ldo_core_layout.png)
 
@@ -126,17 +130,19 @@ While working on one testbench, run it at one corner with `signoff sim signoff/m
 | GND | ground | 0 V, the one substrate ground |
 | VOUT | output | 1.8 V, 0 to 50 mA, 1 uF external with ESR 20 mOhm to 0.5 Ohm |
 | VREF | input | 1.2 V, at most 1 uA DC |
-| IBIAS | input | 2 uA into the pin |
+| IBIAS | input | 2 uA into the pin, specified from 1.6 to 2.4 uA |
 | EN | input | 0 to 5.5 V, on above 1.1 V, off below 0.6 V, at most 1 uA |
 
 ## Known limitations
 
-- The feedback divider draws 33 uA and is the regulator's minimum load, so VOUT holds with no external load (1.8035 V after 30 ms at ff_hot, extracted core). It is counted in the quiescent current.
-- A start into a hard short is held at about 70 mA until the fold blanking ends (at most 3.3 ms after EN), not at the few milliamps of the fold, so that a load that draws its full current at any VOUT still starts. The VIN current peaks at 104.9 mA (`start_short`, extracted core). No testbench models self-heating, so a thermal trip during such a start is not shown.
-- A short while running draws up to 1.1 A for the first few hundred nanoseconds (ff_cold, VIN 5.5 V), because VOUT's fall pulls the pass gate down through its C_gd before any loop can act. The current is above 150 mA for at most 0.70 us (`short_fast`, extracted core).
-- The current-limit onset's mismatch sigma is about 4%, mostly from the IB_SNS copy of the IBIAS pin's current that sets the threshold.
+- The feedback divider draws 33 uA and is the regulator's minimum load, so VOUT holds with no external load (1.8037 V after 30 ms at ff_hot, sign-off run, extracted core). It is counted in the quiescent current.
+- A start into a hard short is held at about 70 mA until the fold blanking ends (at most 3.3 ms after EN), not at the few milliamps of the fold, so that a load that draws its full current at any VOUT still starts. The VIN current peaks at 102.4 mA (`start_short`, sign-off run, extracted core). No testbench models self-heating, so a thermal trip during such a start is not shown.
+- A short while running draws up to 1.1 A for the first few hundred nanoseconds (ff_cold, VIN 5.5 V), because VOUT's fall pulls the pass gate down through its C_gd before any loop can act. The current is above 150 mA for at most 0.69 us (`short_fast`, sign-off run, extracted core).
+- VOUT under mismatch leaves little margin: mean less three sigma is 1.7497 V at tt against 1.746 V (sign-off run, extracted core). Thirty samples give a loose estimate of that figure, and the sign-off runs of earlier revisions, with other device counts and so other draws, gave 1.7562 and 1.7627 V.
+- The current-limit onset's mismatch sigma is 3.3% at tt, 2.8% at ss_hot and 3.5% at ff_cold (30 samples each, sign-off run, extracted core).
 - The OTA's DC gain at no load is below 60 dB at the fast corners (22 dB at ff_hot, 52 dB at ff_cold, from a block AC run outside CI, schematic), because its output sits near its lowest level there. VOUT still holds.
-- The no-load phase margin (47.5 degrees at ff_cold) and the dropout (583.3 mV at ss_cold) are both set by the OTA's lag network and trade against each other, with small margins (extracted core).
+- The no-load phase margin (47.6 degrees at ff_cold) and the dropout (583.2 mV at ss_cold, read on a 1.6 V/ms sweep) are both set by the OTA's lag network and trade against each other, with small margins (extracted core).
 - At ff transistors with high resistors and capacitors, -40 C and VIN 5.5 V, the phase margin at 50 mA and 20 mOhm was 43.3 degrees (`make crossings` before the limiter's redesign, extracted core), below the specification's 45 degrees. It is in `signoff/pending`, with the crossings not yet rerun.
-- startup_stress is 6 to 10 mV over the 5.5 V rating at VIN 5.5 V (see `signoff/pending` and `doc/design_notes.rst`).
+- startup_stress is 3 to 10 mV over the 5.5 V rating at VIN 5.5 V (ff_cold, ff_hot, see `signoff/pending` and `doc/design_notes.rst`).
+- The power-limit variant's power term still takes its current from the IBIAS pin, so its limit follows that pin (see `signoff/pending`).
 - The datasheet's typical curves were made before the limiter's redesign and have not been rerun.

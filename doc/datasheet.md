@@ -4,7 +4,7 @@
 
 marfold is a low-dropout regulator that makes 1.8 V at up to 50 mA from a 3.0 to 5.5 V rail. Its pass device is a 4 mm g5v0d10v5 PMOS, driven as a current mirror of a gate driver that can pull its gate close to ground, so the dropout stays below 600 mV at 50 mA. A two-mirror foldback limiter caps the output near 100 mA and folds a hard short back to about 10 mA, while the fold line stays above the 36 Ohm load line, so the regulator restarts into its full load by itself. A linear soft-start, an undervoltage lockout and a thermal shutdown with hysteresis complete the part. A power-limit variant, `marfold_plim`, is described at the end.
 
-Unless stated otherwise, every figure below comes from the sign-off run, `signoff run signoff/marfold.toml` through `.ci/run` on a clean clone of revision db2c398 (the circuits and testbenches of this revision, which differs in documents only), with the drawn core (error amplifier, driver, limiter and sense devices) taken from its extracted layout (capacitance only) and the other blocks from their schematics. This is called "extracted" in the tables. Figures marked "model" come from the Python model in `marfold_model/` (the `model` bench), which takes its parameters from block runs of the same netlists. Noise is an estimate from `.noise`, because ngspice's devices are silent in transient.
+Unless stated otherwise, every figure below comes from the sign-off run, `signoff run signoff/marfold.toml` through `.ci/run` on a clean clone of revision 305647c (the circuits and testbenches of this revision, from which later revisions differ in comments and documents only), with the drawn core (error amplifier, driver, limiter and sense devices) taken from its extracted layout (capacitance only) and the other blocks from their schematics. This is called "extracted" in the tables. Figures marked "model" come from the Python model in `marfold_model/` (the `model` bench), which takes its parameters from block runs of the same netlists. Noise is an estimate from `.noise`, because ngspice's devices are silent in transient.
 
 ```
  VIN ─┬─────────┬────────────┬──────────────┬────────────────────────┐
@@ -12,10 +12,10 @@ Unless stated otherwise, every figure below comes from the sign-off run, `signof
     bias     thermal     driver diode ── GATE ──────────── pass ── VOUT ── divider ── FB
   IBIAS EN   (pnp_05v5)   ceiling │        │ └── sense mirrors ─┐    │
   UVLO  │       │                 │        ▲                    │    1 uF + ESR
-      OFF ◄── HOT         NMOS stage    limiter ◄── first mirror: R_S against IB_SNS x R_T
+      OFF ◄── HOT         NMOS stage    limiter ◄── first mirror: R_S against VTH, a tap of VREF
       │                        ▲               ◄── second mirror: R_F against a VOUT-dependent level
       └─► driver off, GATE to VIN, soft-start discharged
- VREF ── refdiv (taps, soft-start SS) ── OTA (SS against FB) ─┘
+ VREF ── refdiv (VTH, thermal taps, soft-start SS) ── OTA (SS against FB) ─┘
 ```
 
 ## Pins
@@ -26,7 +26,7 @@ Unless stated otherwise, every figure below comes from the sign-off run, `signof
 | GND | ground | the one substrate ground |
 | VOUT | output | 1.8 V, 0 to 50 mA; needs 1 uF with ESR from 20 mOhm to 0.5 Ohm |
 | VREF | input | 1.2 V reference, draws at most 1 uA DC |
-| IBIAS | input | 2 uA bias current into the pin |
+| IBIAS | input | 2 uA bias current into the pin, specified from 1.6 to 2.4 uA |
 | EN | input | enable, 0 to 5.5 V; on above 1.1 V, off below 0.6 V |
 
 ## Absolute maximum ratings
@@ -37,7 +37,7 @@ Unless stated otherwise, every figure below comes from the sign-off run, `signof
 | Voltage across any device terminal pair | 5.5 V (g5v0d10v5 devices used at the specification's rating) |
 | Junction temperature, operating | -40 to 125 C; the thermal shutdown acts above this range |
 
-The start-up testbench measures the largest voltage across any two terminals of any device while VIN ramps and EN steps. It reaches 5.506 to 5.510 V at the fast corners with VIN at 5.5 V (extracted), 6 to 10 mV above the rating, which stays an open item of the sign-off.
+The start-up testbench measures the largest voltage across any two terminals of any device while VIN ramps and EN steps. It reaches 5.503 to 5.510 V at the fast corners with VIN at 5.5 V (extracted), 3 to 10 mV above the rating, which stays an open item of the sign-off.
 
 ## Recommended operating conditions
 
@@ -48,7 +48,7 @@ The start-up testbench measures the largest voltage across any two terminals of 
 | Output capacitor | | 1 | | uF |
 | Output capacitor ESR | 0.02 | | 0.5 | Ohm |
 | VREF | | 1.2 | | V |
-| IBIAS | | 2 | | uA |
+| IBIAS | 1.6 | 2 | 2.4 | uA |
 | Ambient temperature | -40 | | 125 | C |
 
 ## Electrical characteristics
@@ -57,32 +57,34 @@ VIN from 3.0 to 5.5 V, load 0.1 to 50 mA, -40 to 125 C, over the five corners tt
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output voltage | over VIN, load and corners | 1.7983 | 1.7987 to 1.7999 | 1.8011 | V | extracted, `regulation` |
-| Output voltage, mismatch | tt, 30 samples, mean -/+ 3 sigma | 1.7627 | | 1.8298 | V | extracted, `regulation` |
-| Quiescent current | VIN 5 V, no load, tt | | 114.2 | | uA | extracted, `quiescent` |
-| Dropout | 50 mA, VOUT down 2% | | 507.3 | 583.3 | mV | extracted, `dropout` (ss_cold) |
+| Output voltage | over VIN, load and corners | 1.7985 | 1.7988 to 1.8001 | 1.8012 | V | extracted, `regulation` |
+| Output voltage, mismatch | tt, 30 samples, mean -/+ 3 sigma | 1.7497 | | 1.8427 | V | extracted, `regulation` |
+| Quiescent current | VIN 5 V, no load, tt | | 113.2 | | uA | extracted, `quiescent` |
+| Dropout | 50 mA, VOUT down 2%, VIN swept at 1.6 V/ms | | 507.3 | 583.2 | mV | extracted, `dropout` (ss_cold) |
 | Phase margin | 0.1 to 50 mA, ESR 20 mOhm and 0.5 Ohm | 50.0 | 53.7 | | deg | extracted, `loop` (ff_cold) |
-| Phase margin, no load and 10 uA | ESR 20 mOhm and 0.5 Ohm | 47.5 | 56.7 | | deg | extracted, `loop_light` (ff_cold) |
+| Phase margin, no load and 10 uA | ESR 20 mOhm and 0.5 Ohm | 47.6 | 56.8 | | deg | extracted, `loop_light` (ff_cold) |
 | Undershoot | 1 to 50 mA in 1 us | | 18.6 | 26.2 | mV | extracted, `load_step` (ss_hot) |
 | PSR | 1 kHz, 10 mA | 51.5 | 61.1 | | dB | extracted, `psr` (ff_hot) |
-| Current-limit onset | VOUT down 5%, VIN 3.0, 4.0, 5.5 V | 87.2 | 93.0 to 95.5 | 96.0 | mA | extracted, `limit` (ss_hot, ss_cold) |
-| Current-limit onset, mismatch | tt, 30 samples, mean -/+ 3 sigma | 80.8 | | 108.0 | mA | extracted, `limit` |
-| Current-limit onset, mismatch | ss_hot and ff_cold, 30 samples, mean -/+ 3 sigma | 81.2 | | 110.7 | mA | extracted, `limit` (ss_hot, ff_cold) |
-| Current-limit onset, model | VIN 3.0 and 5.5 V | 87.6 | 92.0 to 95.3 | 95.3 | mA | model, `model` |
-| Model against transistors | onset, larger of VIN 3.0 and 5.5 V | | 1.0 | 2.1 | % | model, `model` |
-| Short-circuit current | VOUT 0 V, VIN 5.5 V | 9.45 | 10.33 | 10.84 | mA | extracted, `foldback` |
-| Short-circuit current, mismatch | ss_hot and ff_cold, 30 samples, mean -/+ 3 sigma | 3.43 | | 17.35 | mA | extracted, `foldback` (ff_cold) |
-| Fold line above 36 Ohm load line | VIN 3.0 and 5.5 V | 9.26 | 9.59 | | mA | extracted, `foldback` (ss_hot) |
-| Fold line above load line, mismatch | ss_hot and ff_cold, mean less 3 sigma | 3.86 | | | mA | extracted, `foldback` (ff_cold) |
-| VIN current at a start into a short | largest from EN, 10 mOhm on VOUT | | 103.8 | 104.9 | mA | extracted, `start_short` (ss_hot) |
-| Output current after a start into a short | 4.2 to 4.5 ms after EN | 9.26 | | 10.80 | mA | extracted, `start_short` |
-| Time above 150 mA after a short while running | 50 mA into 36 Ohm, 10 mOhm with a 100 ns edge | | 0.70 | 0.70 | us | extracted, `short_fast` (tt) |
+| Current-limit onset | VOUT down 5%, VIN 3.0, 4.0, 5.5 V | 85.1 | 89.9 to 94.0 | 102.5 | mA | extracted, `limit` (ss_hot, ff_cold) |
+| Current-limit onset shift | IBIAS 1.6 and 2.4 uA against 2.0 uA, tt | | 0.24 | | % | extracted, `ibias` |
+| Current-limit onset, mismatch | tt, 30 samples, mean -/+ 3 sigma | 81.4 | | 103.2 | mA | extracted, `limit` |
+| Current-limit onset, mismatch | ss_hot and ff_cold, 30 samples, mean -/+ 3 sigma | 78.3 | | 113.9 | mA | extracted, `limit` (ss_hot, ff_cold) |
+| Current-limit onset, model | VIN 3.0 and 5.5 V | 84.2 | 88.9 to 93.8 | 102.3 | mA | model, `model` |
+| Model against transistors | onset, larger of VIN 3.0 and 5.5 V | | 1.1 | 2.1 | % | model, `model` |
+| Short-circuit current | VOUT 0 V, VIN 5.5 V | 9.59 | 10.47 | 10.98 | mA | extracted, `foldback` |
+| Short-circuit current, mismatch | ss_hot and ff_cold, 30 samples, mean -/+ 3 sigma | 3.55 | | 19.16 | mA | extracted, `foldback` (ff_cold) |
+| Fold line above 36 Ohm load line | VIN 3.0 and 5.5 V | 9.37 | 9.70 | | mA | extracted, `foldback` (ss_hot) |
+| Fall of the limit line, VOUT 1.74 to 1.5 V | VIN 3.0 and 5.5 V | | 0.38 | 0.44 | % | extracted, `foldback` (ss_hot) |
+| Fold line above load line, mismatch | ss_hot and ff_cold, mean less 3 sigma | 4.20 | | | mA | extracted, `foldback` (ff_cold) |
+| VIN current at a start into a short | largest from EN, 10 mOhm on VOUT | | 100.9 | 102.4 | mA | extracted, `start_short` (ff_hot) |
+| Output current after a start into a short | 4.2 to 4.5 ms after EN | 9.35 | | 10.92 | mA | extracted, `start_short` |
+| Time above 150 mA after a short while running | 50 mA into 36 Ohm, 10 mOhm with a 100 ns edge | | 0.69 | 0.69 | us | extracted, `short_fast` (tt) |
 | Peak VIN current at that short | same | 157 | 414 to 651 | 1109 | mA | extracted, `short_fast` (ss_hot, ff_cold) |
-| VOUT after a short is removed | 36 Ohm | 1.7987 | 1.7989 | | V | extracted, `short` |
-| Start-up overshoot | VIN ramps, EN step, no load and 36 Ohm | | 1.8042 | 1.8081 | V | extracted, `startup` (ff_hot) |
-| Limit-loop phase margin | onset and short, both ESR ends | 53.8 | 73.3 | | deg | extracted, `limit_loop` (ff_cold) |
-| Thermal trip | DC temperature sweep | 152.3 | 157.5 | 160.0 | C | extracted, `thermal` |
-| Thermal hysteresis | | 19.9 | 22.3 | | C | extracted, `thermal` (ff) |
+| VOUT after a short is removed | 36 Ohm | 1.7988 | 1.7990 | | V | extracted, `short` |
+| Start-up overshoot | VIN ramps, EN step, no load and 36 Ohm | | 1.8042 | 1.8082 | V | extracted, `startup` (ff_hot) |
+| Limit-loop phase margin | onset and short, both ESR ends | 53.3 | 73.1 | | deg | extracted, `limit_loop` (ff_cold) |
+| Thermal trip | DC temperature sweep | 153.8 | 157.6 | 160.2 | C | extracted, `thermal` |
+| Thermal hysteresis | | 21.2 | 22.3 | | C | extracted, `thermal` (ff) |
 | Output noise, estimate | 10 Hz to 100 kHz, 1 and 50 mA, tt | | 70.6 to 73.0 | | uV rms | model, `model` |
 
 The UVLO thresholds have no testbench of their own yet, and dropout is read from a VIN sweep at 1.6 V/ms (see `signoff/pending`).
@@ -117,11 +119,17 @@ The drawn core (error amplifier, driver, limiter and sense devices) measures 640
 
 ## Current limiter
 
-The first mirror copies the pass current through a sense device at 1/N of the pass array onto R_S, and its comparator caps the pass current where the sense voltage reaches V_TH. V_TH is a 1 uA copy of the IBIAS pin's current (the IB_SNS line) through R_T. R_T is ten 35 kOhm res_high_po units in series and R_S is twenty of the same units in parallel, drawn interleaved in one array, so
+The first mirror copies the pass current through a sense device at 1/N of the pass array onto R_S, and its comparator caps the pass current where the sense voltage reaches V_TH:
 
-I_cap = N V_TH / R_S = N I_SNS (R_T / R_S) = 500 x 1 uA x 200 = 100 mA
+I_cap = N V_TH / R_S
 
-and neither the resistor corner nor the temperature enters. At tt (model, the `model` bench) the block runs give R_S = 1745 Ohm (from the core's own netlist), V_TH = 0.347 V at VIN 3.0 V and N = 486 (482 at 5.5 V). The comparator trips a few millivolts below V_TH (0.342 V at VIN 3.0 V and 0.333 V at 5.5 V, from a block run of its own), which gives 95.3 and 92.0 mA against the transistors' 95.5 and 93.0 mA. Over the corners the onset spans 87.2 to 96.0 mA (extracted, `limit`). Under mismatch its sigma is about 4% (30 samples), mostly from the IB_SNS copy of the bias current.
+R_S is twenty 35 kOhm res_high_po units in parallel, drawn interleaved with the fold's units in one array. V_TH is a tap of VREF on a string of its own in refdiv, 0.4 uA through an upper leg of res_high_po and a lower leg of n+ poly (res_generic_po, W 0.33 um):
+
+V_TH = VREF R_lower / (R_upper + R_lower), 0.342 V at tt
+
+R_S follows the resistor corner and temperature, 1.19 times its tt value at ss_hot and 0.84 times at ff_cold. A tap of res_high_po alone would leave the onset with that whole spread, about 73 to 113 mA (an estimate, see `doc/design_notes.rst`). The n+ poly leg moves further (1.37 and 0.76 times its tt value there), so V_TH rises to 0.383 V at ss_hot and falls to 0.315 V at ff_cold (these resistor and V_TH figures come from DC runs of the units and of the string alone with the sign-off corners' model files), and the onset spans 85.1 to 102.5 mA over the corners and VIN (extracted, `limit`). The threshold does not depend on the IBIAS pin. From 1.6 to 2.4 uA the onset moves 0.24% (extracted, `ibias`, tt), which is the range over which the part is specified.
+
+At tt (model, the `model` bench) the block runs give R_S = 1745 Ohm (from the core's own netlist), V_TH = 0.342 V and N = 486 at VIN 3.0 V (482 at 5.5 V). The comparator trips a few millivolts below V_TH (0.337 V at VIN 3.0 V and 0.321 V at 5.5 V, from a block run of its own), which gives 93.8 and 88.9 mA against the transistors' 94.0 and 89.9 mA. Under mismatch the onset's sigma is 3.3% at tt, 2.8% at ss_hot and 3.5% at ff_cold (30 samples each, extracted), and mean less and plus three sigma stay within 78.3 to 113.9 mA.
 
 The sense devices' drains are held at VOUT by an equaliser. A common-gate NMOS compares each drain with a diode on VOUT and drives an NMOS cascode between the drain and its sense resistor, so the drain follows VOUT down to within a few tens of millivolts of the resistor, even at a short. A PMOS cascode could not follow below its own threshold, and at VIN 5.5 V the pass device then carried 4 to 5 times its ratio against the sense devices. A small copy of the pass current feeds the equaliser's output, so it keeps up when a short lifts the current tenfold.
 
@@ -129,13 +137,13 @@ The second mirror compares its sense voltage across R_F = 2 R_S (ten units in pa
 
 V_LEVEL = a VOUT + V_off, I_fold(VOUT) = N_F V_LEVEL / R_F
 
-At tt, a = 0.389 and V_off = 68.6 mV at VIN 3.0 V (a divider from VOUT with a 0.25 uA offset current), R_F = 3491 Ohm and N_F = 486, so the fold line runs from about 10 mA at VOUT = 0 to the cap near 1.7 V. Because the sense drains follow VOUT, the pass device carries only 1.05 to 1.15 times its ratio at a short (the model's short-circuit factor at VIN 3.0 and 5.5 V, tt), so
+At tt, a = 0.500 and V_off = 69.3 mV at VIN 3.0 V (a divider from VOUT with a 0.25 uA offset current), R_F = 3491 Ohm and N_F = 489, so the fold line runs from about 10 mA at VOUT = 0 to the cap near VOUT 1.2 V (model, tt). The knee lies well below the onset's VOUT (1.71 V), so the first mirror alone sets the onset. From VOUT 1.74 V down to 1.5 V the limit line falls at most 0.44% (extracted, `foldback`, ss_hot). Because the sense drains follow VOUT, the pass device carries only 1.05 to 1.15 times its ratio at a short (the model's short-circuit factor at VIN 3.0 and 5.5 V, tt), so
 
-I_sc = k_sc N_F V_off / R_F = 10.0 to 13.1 mA (model, tt)
+I_sc = k_sc N_F V_off / R_F = 10.1 to 13.2 mA (model, tt)
 
-and the transistors' `foldback` bench reads 9.45 to 10.84 mA over the corners. The 36 Ohm load line rises at 27.8 mA/V. The fold line stays above it at every VOUT, with its least margin at VOUT = 0 (9.26 mA at ss_hot, extracted, and 3.86 mA at mean less three sigma under mismatch at ff_cold), so the regulator restarts from a short.
+and the transistors' `foldback` bench reads 9.59 to 10.98 mA over the corners. The 36 Ohm load line rises at 27.8 mA/V. The fold line stays above it at every VOUT, with its least margin at VOUT = 0 (9.37 mA at ss_hot, extracted, and 4.20 mA at mean less three sigma under mismatch at ff_cold), so the regulator restarts from a short.
 
-While the fold is blanked at a start, and whenever VOUT is below about one NMOS threshold (0.5 to 0.95 V over the corners, the VLOW signal), three of the ten R_T units are shorted and the cap falls to about 70 mA. A start into a short therefore stays near 70 mA until the fold takes over.
+While the fold is blanked at a start, and whenever VOUT is below about one NMOS threshold (0.5 to 0.95 V over the corners, the VLOW signal), the bottom of the tap's lower leg is shorted, V_TH falls to 0.240 V and the cap to about 70 mA. A start into a short therefore stays near 70 mA until the fold takes over.
 
 The limit loop runs from GATE through a sense device, R_S and the cap comparator back to GATE. Each comparator integrates on its own MIM capacitor (2.45 pF on CAPG, 5 pF on FOLDG), which sets the loop's dominant pole, and drives ten pass units that source up to the driver's 0.6 mA ceiling into GATE. A replica clamp holds CAPG about one output VSG below VIN while the cap is idle, so the cap acts at once. With the regulation loop saturated, Tian's probe at the limiter output reads a crossover at 227 kHz with 88.3 degrees of phase margin at the onset and at 765 kHz with 73.3 degrees with VOUT shorted, at both ESR ends (extracted, `limit_loop`, tt). The least margin over the corners is 53.8 degrees (ff_cold, shorted).
 
@@ -143,17 +151,17 @@ Two fast paths catch a short while running. The comparators integrate about 0.5 
 
 ## Application notes
 
-**Output capacitor.** Use 1 uF with an ESR from 20 mOhm to 0.5 Ohm. The loop keeps at least 47.5 degrees of phase margin over that range from no load to 50 mA (extracted, `loop_light` at ff_cold). At 50 mA and tt, before the limiter's redesign, the loop crossed over at 608 kHz with 53.7 degrees at 20 mOhm, and at 1.84 MHz with 91.3 degrees at 0.5 Ohm (`make curves` at revision 179f11e, extracted). The model, built from fitted block transfers, gives a least margin of 55.7 degrees at tt (`model`, extracted). The worst case is 50 mA with 20 mOhm at the fast, cold corner. At the crossing of ff transistors with high resistors and capacitors, -40 C and VIN 5.5 V it fell to 43.3 degrees (`make crossings` at revision 846961c, extracted), which is listed as open.
+**Output capacitor.** Use 1 uF with an ESR from 20 mOhm to 0.5 Ohm. The loop keeps at least 47.6 degrees of phase margin over that range from no load to 50 mA (extracted, `loop_light` at ff_cold). At 50 mA and tt, before the limiter's redesign, the loop crossed over at 608 kHz with 53.7 degrees at 20 mOhm, and at 1.84 MHz with 91.3 degrees at 0.5 Ohm (`make curves` at revision 179f11e, extracted). The model, built from fitted block transfers, gives a least margin of 55.7 degrees at tt (`model`, extracted). The worst case is 50 mA with 20 mOhm at the fast, cold corner. At the crossing of ff transistors with high resistors and capacitors, -40 C and VIN 5.5 V it fell to 43.3 degrees (`make crossings` at revision 846961c, extracted), which is listed as open.
 
-**Minimum load.** None is needed. The feedback divider draws 33 uA and is the regulator's own minimum load, so VOUT holds at 1.8035 V with no external load after 30 ms at ff_hot (extracted, `noload`).
+**Minimum load.** None is needed. The feedback divider draws 33 uA and is the regulator's own minimum load, so VOUT holds at 1.8037 V with no external load after 30 ms at ff_hot (extracted, `noload`).
 
-**Starting into a constant-current load.** The fold line would hold a load that draws its full current at any VOUT at the short-circuit end, so the second mirror is blanked from EN until the soft-start ends (at most 4 ms after EN rises). During the start only the cap limits, lowered to about 70 mA, and a constant-current load starts as long as it stays below that. A 50 mA load that keeps its current down to 50 mV reaches 1.7985 V or more 3 ms after EN at every corner and at VIN 3.0 and 5.5 V (extracted, `start_load`). The table of the largest load that still starts (`make start-limit`) was made with the full cap before the limiter's redesign and has not been repeated, so it is left out here.
+**Starting into a constant-current load.** The fold line would hold a load that draws its full current at any VOUT at the short-circuit end, so the second mirror is blanked from EN until the soft-start ends (at most 4 ms after EN rises). During the start only the cap limits, lowered to about 70 mA, and a constant-current load starts as long as it stays below that. A 50 mA load that keeps its current down to 50 mV reaches 1.7987 V or more 3 ms after EN at every corner and at VIN 3.0 and 5.5 V (extracted, `start_load`). The table of the largest load that still starts (`make start-limit`) was made with the full cap before the limiter's redesign and has not been repeated, so it is left out here.
 
-**Starting into a short.** A start into a hard short (10 mOhm on the pin before EN rises) is held at the lowered cap until the blanking ends, 2.2 to 3.3 ms after EN, and then folds back. The VIN current never exceeds 104.9 mA over the start, at the corner supply and at VIN 3.0 and 5.5 V, and never reaches 150 mA (extracted, `start_short`, worst at ss_hot). After the blanking the output carries 9.26 to 10.80 mA. No testbench models self-heating.
+**Starting into a short.** A start into a hard short (10 mOhm on the pin before EN rises) is held at the lowered cap until the blanking ends, 2.2 to 3.3 ms after EN, and then folds back. The VIN current never exceeds 102.4 mA over the start, at the corner supply and at VIN 3.0 and 5.5 V, and never reaches 150 mA (extracted, `start_short`, worst at ff_hot). After the blanking the output carries 9.35 to 10.92 mA. No testbench models self-heating.
 
-**Short while running.** From 50 mA into 36 Ohm, a 10 mOhm short with a 100 ns edge drops VOUT within about 100 ns, and its fall pulls GATE down through the pass device's C_gd. The VIN current peaks at 0.16 to 1.1 A and stays above 150 mA for at most 0.70 us (extracted, `short_fast`, tt), then folds to about 10 mA. The `short` bench, with 1 us edges, prints the same figures for its short before it checks the restart.
+**Short while running.** From 50 mA into 36 Ohm, a 10 mOhm short with a 100 ns edge drops VOUT within about 100 ns, and its fall pulls GATE down through the pass device's C_gd. The VIN current peaks at 0.16 to 1.1 A and stays above 150 mA for at most 0.69 us (extracted, `short_fast`, tt), then folds to about 10 mA. The `short` bench, with 1 us edges, prints the same figures for its short before it checks the restart.
 
-**Thermal shutdown.** A pnp_05v5 sensor trips the off signal between 152 and 160 C and releases 19.9 C lower at the least (extracted, `thermal`, ff), just under the 20 C of the stretch row. The release lies above 125 C (132.4 C at the least), so a part that tripped restarts anywhere in the operating range. The restart from the tripped state at 125 C reaches 1.7987 V into 36 Ohm (extracted, `thermal`). The sensor's bias depends on EN alone, so a trip never removes the sensor's own current.
+**Thermal shutdown.** A pnp_05v5 sensor trips the off signal between 154 and 160 C and releases 21.2 C lower at the least (extracted, `thermal`, ff), above the 20 C of the stretch row. The release lies above 125 C (132.6 C at the least), so a part that tripped restarts anywhere in the operating range. The restart from the tripped state at 125 C reaches 1.7988 V into 36 Ohm (extracted, `thermal`). The sensor's bias depends on EN alone, so a trip never removes the sensor's own current.
 
 **Start-up sequence.** EN above 1.1 V and VIN above the UVLO release the one off signal. The bias comes up, the driver's ceiling source turns on and the soft-start ramps the error amplifier's reference from 0 to VREF with a small current into a MIM capacitor, so VOUT rises in regulation rather than on the fold line. At the end of the ramp SS is tied to VREF. EN low, the UVLO or a thermal trip turn the driver off, pull GATE to VIN and discharge the soft-start, so every restart repeats the ramp. The UVLO thresholds are not measured by a testbench of their own; the `vin_ramp` crossing run (10 ms VIN ramp at ss_cold, `make crossings` at revision 846961c on the limiter before its redesign, extracted) shows VOUT staying below 1.854 V while VIN rises with EN tied to it.
 
@@ -167,15 +175,15 @@ POWER = R_P (I_0 - I_D / 4), with I_D = (VIN - VOUT - VSG) / R_D
 
 I_lim = N min(V_TH, POWER) / R_S
 
-With I_0 = 1 uA, R_P of 8.5 threshold units (297.5 kOhm) and R_D = 3.3 MOhm, the line starts at N R_P I_0 / R_S = 500 x 1 uA x 8.5 x 20 = 85 mA, whatever the resistor corner, and falls about 6.4 mA per volt of dropout, well below the 36 Ohm load line's 27.8 mA/V, so the fold and the restart are unchanged. The ceiling is 250 mW. At VIN 5.5 V the pass device sees 3.8 V at the limit, and 50 mA there is 190 mW, so 250 mW is about the least ceiling that still delivers 50 mA at VIN 5.5 V at every corner. The line is flatter than before the limiter's redesign (115 mA and 20 mA/V), because below the cap the sense drains sit up to 0.3 V below VOUT and the variant's spread over the corners grew. The power term is blanked with the fold during a start.
+With I_0 = 1 uA, R_P of 8.5 35 kOhm units (297.5 kOhm) and R_D = 3.3 MOhm, the line starts at N R_P I_0 / R_S = 500 x 1 uA x 8.5 x 20 = 85 mA, whatever the resistor corner, and falls about 6.4 mA per volt of dropout, well below the 36 Ohm load line's 27.8 mA/V, so the fold and the restart are unchanged. The ceiling is 250 mW. At VIN 5.5 V the pass device sees 3.8 V at the limit, and 50 mA there is 190 mW, so 250 mW is about the least ceiling that still delivers 50 mA at VIN 5.5 V at every corner. The line is flatter than before the limiter's redesign (115 mA and 20 mA/V), because below the cap the sense drains sit up to 0.3 V below VOUT and the variant's spread over the corners grew. The power term is blanked with the fold during a start. I_0 is a copy of the IBIAS pin's current, so unlike V_TH the power term still follows that pin, and since POWER sets the limit at every VIN the variant's limit does too. This is an open item.
 
 | Figure (schematic, sign-off run) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Limit at VIN 5.5 V (mA), `plim_limit` | 63.0 | 68.5 | 65.3 | 55.3 | 52.7 |
-| Largest pass dissipation at the limit (mW), `plim_limit` | 238.7 | 259.5 | 247.2 | 209.5 | 199.8 |
-| VOUT after a short, 36 Ohm (V), `plim_short` | 1.7989 | 1.7989 | 1.7989 | 1.7987 | 1.7984 |
-| Least limit-loop phase margin (deg), `plim_loop` | 74.5 | 68.5 | 83.7 | 62.9 | 86.0 |
+| Limit at VIN 5.5 V (mA), `plim_limit` | 62.3 | 67.8 | 63.3 | 56.3 | 52.8 |
+| Largest pass dissipation at the limit (mW), `plim_limit` | 236.0 | 256.9 | 239.8 | 213.2 | 200.0 |
+| VOUT after a short, 36 Ohm (V), `plim_short` | 1.7990 | 1.7991 | 1.7990 | 1.7989 | 1.7985 |
+| Least limit-loop phase margin (deg), `plim_loop` | 74.5 | 68.6 | 83.8 | 62.9 | 86.0 |
 
-Because the line starts below the 100 mA cap, POWER sets the variant's limit at every VIN once the start is done, 70.1 (ff_hot) to 77.1 mA (ss_cold) at VIN 3.0 V (schematic, `plim_limit` in the sign-off run).
+Because the line starts below the 100 mA cap, POWER sets the variant's limit at every VIN once the start is done, 70.9 (ff_hot) to 76.4 mA (ff_cold) at VIN 3.0 V (schematic, `plim_limit` in the sign-off run).
 
-Its own rows in `signoff/marfold.toml` hold the limit at VIN 5.5 V to at least 50 mA, the dissipation to at most 275 mW (the ceiling and 10% for the corners), the restart and a start into a 50 mA constant-current load to 1.746 to 1.854 V, and the limit loop's phase margin to at least 45 degrees, at every corner. These rows have no mismatch run. Before the limiter's redesign a 30-sample run of `plim_limit` at tt outside CI (schematic) gave the power term a sigma of about 9% at VIN 5.5 V, and the present margins (5% at ff_hot, 6% at ss_cold) are smaller than three such sigmas. This is an open item.
+Its own rows in `signoff/marfold.toml` hold the limit at VIN 5.5 V to at least 50 mA, the dissipation to at most 275 mW (the ceiling and 10% for the corners), the restart and a start into a 50 mA constant-current load to 1.746 to 1.854 V, and the limit loop's phase margin to at least 45 degrees, at every corner. These rows have no mismatch run. Before the limiter's redesign a 30-sample run of `plim_limit` at tt outside CI (schematic) gave the power term a sigma of about 9% at VIN 5.5 V, and the present margins (6% at ff_hot, 7% at ss_cold) are smaller than three such sigmas. This is an open item.
