@@ -20,7 +20,7 @@ xoffset TAP PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0
 * threshold switches
 * VTH comes from a tap of VREF in refdiv. Shorting VTB lowers it to 70%, a 70 mA cap
 * during the soft-start and at a short.
-* 4 um: 1 kOhm or less against the 330 kOhm it shorts
+* 4 um: 1 kOhm or less against the 320 kOhm it shorts
 xthblank VTB BLANK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same size, switched by VLOW
 xthlow VTB VLOW GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

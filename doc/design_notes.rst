@@ -236,11 +236,12 @@ Onset following the IBIAS pin (tt, -21% and +11% for IBIAS -/+20%)
    the onset was 74.8, 94.3 and 104.3 mA at 1.6, 2.0 and 2.4 uA (extracted
    core). V_TH is now a tap of VREF on a string of its own in refdiv, 0.4 uA
    through 3 MOhm, and the lowered cap shorts the bottom of its lower leg to
-   ground. The thermal taps' string went from 1.6 to 4.8 MOhm, so that the
-   two strings together draw at most 0.83 uA from VREF (ff_cold, during a
-   start, from a transient of the sign-off testbench ``start_short``). The
-   onset now moves 0.24% over that range (``ibias``, sign-off run of
-   revision 305647c, extracted core).
+   ground. The onset now moves 0.24% from 1.6 to 2.4 uA (``ibias``, sign-off
+   run of revision 305647c, extracted core). The thermal taps' string went
+   from 1.6 to 4.8 MOhm, so that the two strings together draw at most
+   0.83 uA from VREF. That figure is from ff_cold, where the resistors are
+   lowest, in a run of the ``start_short`` deck outside the repository with a
+   measure of the VREF source added.
 
 Onset spread of a res_high_po tap (an estimate, 73 to 113 mA)
    With R_T gone, I_cap = N V_TH / R_S follows R_S, and the kit's 35 kOhm
@@ -254,8 +255,9 @@ Onset spread of a res_high_po tap (an estimate, 73 to 113 mA)
    ff_cold, because its sheet resistance, its temperature coefficient and
    the poly width bias of the MOS corner all push it the same way as R_S.
    With the lower leg of the tap in n+ poly, V_TH is 0.383 V at ss_hot and
-   0.315 V at ff_cold against 0.342 V at tt, and the onset spans
-   85.1 to 102.5 mA (``limit``, sign-off run of revision 305647c, extracted core).
+   0.315 V at ff_cold against 0.342 V at tt (DC runs of the string alone),
+   and the onset spans 85.1 to 102.5 mA (``limit``, sign-off run of revision
+   305647c, extracted core).
 
 Fold knee at the onset (ss_hot)
    The fold level's slope of 0.39 put the fold line level with the cap near
@@ -501,7 +503,11 @@ Limit and foldback testbenches at 60% of the sign-off time
    figure is within 0.09% of the earlier testbenches and within 0.22% of
    copies with every ramp and edge ten times slower at tt and ss_hot, and
    within 0.05% of the earlier testbenches in three mismatch samples at
-   ff_cold. The copies were run outside the repository and are not kept.
+   ff_cold. On the circuit of revision 305647c the same copies at tt and
+   ss_hot move the onsets, the short-circuit current and the fold margin by
+   at most 0.05% against the sign-off run, and the limit line's fall
+   (``limit_flat_to_1v5``) by at most 0.013 of a percentage point. The copies
+   were run outside the repository and are not kept.
 
 Stress checker refused the n+ poly resistor
    The checker counted three terminals for every kit resistor, and the kit's

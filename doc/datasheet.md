@@ -79,7 +79,7 @@ VIN from 3.0 to 5.5 V, load 0.1 to 50 mA, -40 to 125 C, over the five corners tt
 | VIN current at a start into a short | largest from EN, 10 mOhm on VOUT | | 100.9 | 102.4 | mA | extracted, `start_short` (ff_hot) |
 | Output current after a start into a short | 4.2 to 4.5 ms after EN | 9.35 | | 10.92 | mA | extracted, `start_short` |
 | Time above 150 mA after a short while running | 50 mA into 36 Ohm, 10 mOhm with a 100 ns edge | | 0.69 | 0.69 | us | extracted, `short_fast` (tt) |
-| Peak VIN current at that short | same | 157 | 414 to 651 | 1109 | mA | extracted, `short_fast` (ss_hot, ff_cold) |
+| Peak VIN current at that short | same | 157 | 414 to 651 | 1108 | mA | extracted, `short_fast` (ss_hot, ff_cold) |
 | VOUT after a short is removed | 36 Ohm | 1.7988 | 1.7990 | | V | extracted, `short` |
 | Start-up overshoot | VIN ramps, EN step, no load and 36 Ohm | | 1.8042 | 1.8082 | V | extracted, `startup` (ff_hot) |
 | Limit-loop phase margin | onset and short, both ESR ends | 53.3 | 73.1 | | deg | extracted, `limit_loop` (ff_cold) |
@@ -137,7 +137,7 @@ The second mirror compares its sense voltage across R_F = 2 R_S (ten units in pa
 
 V_LEVEL = a VOUT + V_off, I_fold(VOUT) = N_F V_LEVEL / R_F
 
-At tt, a = 0.500 and V_off = 69.3 mV at VIN 3.0 V (a divider from VOUT with a 0.25 uA offset current), R_F = 3491 Ohm and N_F = 489, so the fold line runs from about 10 mA at VOUT = 0 to the cap near VOUT 1.2 V (model, tt). The knee lies well below the onset's VOUT (1.71 V), so the first mirror alone sets the onset. From VOUT 1.74 V down to 1.5 V the limit line falls at most 0.44% (extracted, `foldback`, ss_hot). Because the sense drains follow VOUT, the pass device carries only 1.05 to 1.15 times its ratio at a short (the model's short-circuit factor at VIN 3.0 and 5.5 V, tt), so
+At tt, a = 0.500 and V_off = 69.3 mV at VIN 3.0 V (a divider from VOUT with a 0.25 uA offset current), R_F = 3491 Ohm and N_F = 489, so the fold line runs from about 10 mA at VOUT = 0 to the cap near VOUT 1.2 V (model, tt). The knee lies well below the onset's VOUT (1.71 V), so the first mirror alone sets the onset. From VOUT 1.74 V down to 1.5 V the limit line falls at most 0.44% (extracted, `foldback`, ss_hot). Because the sense drains follow VOUT, the pass device carries only 1.04 to 1.15 times its ratio at a short (the model's short-circuit factor at VIN 3.0 and 5.5 V, tt), so
 
 I_sc = k_sc N_F V_off / R_F = 10.1 to 13.2 mA (model, tt)
 
@@ -145,7 +145,7 @@ and the transistors' `foldback` bench reads 9.59 to 10.98 mA over the corners. T
 
 While the fold is blanked at a start, and whenever VOUT is below about one NMOS threshold (0.5 to 0.95 V over the corners, the VLOW signal), the bottom of the tap's lower leg is shorted, V_TH falls to 0.240 V and the cap to about 70 mA. A start into a short therefore stays near 70 mA until the fold takes over.
 
-The limit loop runs from GATE through a sense device, R_S and the cap comparator back to GATE. Each comparator integrates on its own MIM capacitor (2.45 pF on CAPG, 5 pF on FOLDG), which sets the loop's dominant pole, and drives ten pass units that source up to the driver's 0.6 mA ceiling into GATE. A replica clamp holds CAPG about one output VSG below VIN while the cap is idle, so the cap acts at once. With the regulation loop saturated, Tian's probe at the limiter output reads a crossover at 227 kHz with 88.3 degrees of phase margin at the onset and at 765 kHz with 73.3 degrees with VOUT shorted, at both ESR ends (extracted, `limit_loop`, tt). The least margin over the corners is 53.8 degrees (ff_cold, shorted).
+The limit loop runs from GATE through a sense device, R_S and the cap comparator back to GATE. Each comparator integrates on its own MIM capacitor (2.45 pF on CAPG, 5 pF on FOLDG), which sets the loop's dominant pole, and drives ten pass units that source up to the driver's 0.6 mA ceiling into GATE. A replica clamp holds CAPG about one output VSG below VIN while the cap is idle, so the cap acts at once. With the regulation loop saturated, Tian's probe at the limiter output reads a crossover at 228 to 230 kHz with 87.7 to 87.9 degrees of phase margin at the onset and at 770 kHz with 73.1 degrees with VOUT shorted, at both ESR ends (extracted, `limit_loop`, tt). The least margin over the corners is 53.3 degrees (ff_cold, shorted).
 
 Two fast paths catch a short while running. The comparators integrate about 0.5 uA, too slow for the current that a short draws before the loop acts (0.16 to 1.1 A), so an NMOS on S1 discharges CAPG and one on S2 discharges FOLDG, each through a switch that VLOW turns on. With VOUT low the fold holds S2 below 0.3 V and the cap holds S1 at 0.25 V, so neither device acts outside a short.
 
