@@ -47,10 +47,14 @@ foreach tag 1u6 2u0 2u4
   if time[last] lt ramp_start
     echo start ended early, no figures at $tag
   else
+    * a failed meas keeps its old value, so each starts from an impossible one
+    let vout_start = 0
     meas tran vout_start avg v(vout) from=3.6m to=4m
-    let vouts[k] = vout_start
-    let vout_found[k] = 1
-    echo vout_{$tag}_v = $&vout_start
+    if vout_start gt 0
+      let vouts[k] = vout_start
+      let vout_found[k] = 1
+      echo vout_{$tag}_v = $&vout_start
+    end
     let blank_at_ramp = v(xdut.xsplit.blank)[last]
     let vout_at_ramp = v(vout)[last]
 
@@ -68,12 +72,18 @@ foreach tag 1u6 2u0 2u4
       echo fold still blanked at the ramp, no onset at $tag
     else
       if (vout_at_ramp gt threshold) & (vout_least lt threshold)
+        let sags = 0
+        let onset_now = 0
         meas tran sags when v(vout)=$&threshold fall=1 td=$&ramp_start
-        meas tran onset_now find i(vammeter) at=sags
-        let onset_ma = onset_now*1000
-        let onsets[k] = onset_ma
-        let onset_found[k] = 1
-        echo onset_{$tag}_ma = $&onset_ma
+        if sags gt ramp_start
+          meas tran onset_now find i(vammeter) at=$&sags
+        end
+        if onset_now gt 0
+          let onset_ma = onset_now*1000
+          let onsets[k] = onset_ma
+          let onset_found[k] = 1
+          echo onset_{$tag}_ma = $&onset_ma
+        end
       else
         echo VOUT did not cross 95% on the ramp, no onset at $tag
       end

@@ -15,7 +15,7 @@ xrs1 VTRIP GND GND sky130_fd_pr__res_high_po_0p35 l=1674
 * VTH sets the first mirror's cap, I_cap = 500 VTH / R_S. The lower leg is n+ poly,
 * whose sheet resistance and width bias move further with the corners and temperature
 * than res_high_po's, so VTH rises where R_S does and the onset spread over the corners
-* drops from about +/-19% to +/-10%.
+* drops from about +/-21% to +/-10%.
 * 2.1 MOhm, 0.4 uA
 xrt VREF VTH GND sky130_fd_pr__res_high_po_0p35 l=2154
 * VTH 0.342 V
