@@ -16,7 +16,7 @@ marfold is a 1.8 V, 50 mA low-dropout regulator for the sky130 process, fed from
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of revision 305647c (`signoff run signoff/marfold.toml` and `signoff run signoff/ldo_core.toml`), with ldo_core taken from its layout (C only) and the other blocks from their schematics, over the five corners of the locked limits. That run took 1494 s on 8 cores. The revisions after it change comments and documents only. The power-limit variant's rows (plim) run on its schematic. Mismatch rows use 30 fixed-seed samples at the corner named. Rows marked (own) are the project's own, and (stretch) gate nothing.
+The figures come from `.ci/run` on a clean clone of revision 31adfdd (`signoff run signoff/marfold.toml` and `signoff run signoff/ldo_core.toml`), with ldo_core taken from its layout (C only) and the other blocks from their schematics, over the five corners of the locked limits. That run took 1184 s on 8 cores. The revisions after it change comments and documents only. The power-limit variant's rows (plim) run on its schematic. Mismatch rows use 30 fixed-seed samples at the corner named. Rows marked (own) are the project's own, and (stretch) gate nothing.
 
 | Row | Limit | Sign-off run | Where | Status |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ The figures come from `.ci/run` on a clean clone of revision 305647c (`signoff r
 | fold_above_load_line_mismatch (own) | at least 0 mA | 4.201 mA | ff_cold, 3 sigma | met |
 | short_circuit_mismatch (own) | 3 to 20 mA | 3.5546 to 19.155 mA | ff_cold, 3 sigma | met |
 | limit_flat_to_1v5 (own) | at most 2 % | 0.44345 % | ss_hot | met |
-| limit_onset_ibias_shift (own) | at most 5 % | 0.23658 % | tt | met |
+| limit_onset_ibias_shift (own) | at most 5 % | 0.23666 % | tt | met |
 | function_ibias_low (own) | 1.746 to 1.854 V | 1.799 to 1.799 V | tt | met |
 | function_ibias_high (own) | 1.746 to 1.854 V | 1.799 to 1.799 V | tt | met |
 | model_onset_low (own) | at least 70 mA | 84.246 mA | ss_hot | met |

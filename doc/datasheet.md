@@ -4,7 +4,7 @@
 
 marfold is a low-dropout regulator that makes 1.8 V at up to 50 mA from a 3.0 to 5.5 V rail. Its pass device is a 4 mm g5v0d10v5 PMOS, driven as a current mirror of a gate driver that can pull its gate close to ground, so the dropout stays below 600 mV at 50 mA. A two-mirror foldback limiter caps the output near 100 mA and folds a hard short back to about 10 mA, while the fold line stays above the 36 Ohm load line, so the regulator restarts into its full load by itself. A linear soft-start, an undervoltage lockout and a thermal shutdown with hysteresis complete the part. A power-limit variant, `marfold_plim`, is described at the end.
 
-Unless stated otherwise, every figure below comes from the sign-off run, `signoff run signoff/marfold.toml` through `.ci/run` on a clean clone of revision 305647c (the circuits and testbenches of this revision, from which later revisions differ in comments and documents only), with the drawn core (error amplifier, driver, limiter and sense devices) taken from its extracted layout (capacitance only) and the other blocks from their schematics. This is called "extracted" in the tables. Figures marked "model" come from the Python model in `marfold_model/` (the `model` bench), which takes its parameters from block runs of the same netlists. Noise is an estimate from `.noise`, because ngspice's devices are silent in transient.
+Unless stated otherwise, every figure below comes from the sign-off run, `signoff run signoff/marfold.toml` through `.ci/run` on a clean clone of revision 31adfdd (the circuits and testbenches of this revision, from which later revisions differ in comments and documents only), with the drawn core (error amplifier, driver, limiter and sense devices) taken from its extracted layout (capacitance only) and the other blocks from their schematics. This is called "extracted" in the tables. Figures marked "model" come from the Python model in `marfold_model/` (the `model` bench), which takes its parameters from block runs of the same netlists. Noise is an estimate from `.noise`, because ngspice's devices are silent in transient.
 
 ```
  VIN ─┬─────────┬────────────┬──────────────┬────────────────────────┐
