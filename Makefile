@@ -54,7 +54,7 @@ test: setup
 # each block's bench at the crossings of the ranges, outside CI; results go to
 # build/crossings/spec/table.md and are recorded in doc/crossings.rst
 CROSSING_BENCHES := function regulation dropout loop loop_light noload limit foldback short start_load start_short \
-	startup limit_loop thermal vin_ramp
+	startup limit_loop thermal vin_ramp uvlo uvlo_fall
 CROSSING_JOBS ?= 4
 crossings: netlist layout
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(CROSSING_JOBS) --out build/crossings
