@@ -515,6 +515,20 @@ Stress checker refused the n+ poly resistor
    threshold tap used it. The checker's table now gives res_generic_po two
    terminals, ahead of the other resistors.
 
+Lockout thresholds that moved with the ramp rate
+   On the whole part with VIN ramped at 0.2 V/ms, the lockout released at
+   2.433 V and asserted at 2.110 V at ss_cold, against 2.396 and 2.139 V at
+   0.02 V/ms. Near its threshold the comparator's NMOS moves its drain on a
+   current difference that grows with the ramp, so the decision lags by a
+   time that shrinks only with the square root of the rate. DC sweeps of the
+   bias block were tried next. At 1 mV steps they jumped to the other branch
+   inside the hysteresis (2.216 V rising and 2.389 V falling), at points
+   where ngspice fell back on gmin stepping. ``uvlo`` now ramps the bias block alone at
+   0.4 V/s. Runs of copies at 4 and 0.04 V/s (outside the repository, sign-off
+   corners ss_cold and ff_hot) moved the thresholds by at most 2.1 mV and
+   0.9 mV against it. The whole part's falling VOUT is read by
+   ``uvlo_fall`` at 0.2 V/ms, where the rate does not matter to the row.
+
 Error and noise model
 ---------------------
 
