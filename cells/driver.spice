@@ -10,8 +10,10 @@ xceil SRC IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd
 
 * common-source stage
 * W/L 24, the density of the OTA's NMOS mirror at about 2.5 mA load,
-* and strong enough to sink 0.36 mA from a 1.6 V gate in dropout (ss, hot)
-xcs GATE IN SRC GND sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* and strong enough to sink 0.36 mA from a 1.6 V gate in dropout (ss, hot).
+* L 1 um rather than 2 um quarters the gate area on DRIVE, which with the lag
+* resistor sets the OTA's output pole below the crossover at 50 mA.
+xcs GATE IN SRC GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * gate diode
 * 5 units of the pass, K = 200 by geometry. At light load and high VIN the

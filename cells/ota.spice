@@ -42,10 +42,10 @@ xoutn SO2 NGATE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23
 xoutnc OUT NTOP SO2 GND sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * lag network
-* 600 kOhm sets the mid-band gain near 42 and 130 pF puts its zero near 2 kHz, below the
-* crossover at no load (about 4 kHz at ff_cold). A larger capacitor slows the lag's DC
-* settling, which the dropout sweep at ss_cold reads as lost headroom (640 mV with 200 pF),
-* and a larger resistor needs a lower gm, which raises the offset from the loads.
+* 600 kOhm sets the mid-band gain near 42 and 157 pF puts its zero near 1.7 kHz,
+* below the no-load crossover (about 6 kHz at ff_cold). A larger capacitor takes
+* loop gain from 1 kHz and with it PSR at ff_hot, and a larger resistor needs a
+* lower gm, which raises the offset from the loads.
 xrlag OUT LAG GND sky130_fd_pr__res_high_po_0p35 l=600
-xclag LAG GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=73 m=73
+xclag LAG GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=88 m=88
 .ends ota

@@ -391,7 +391,7 @@ proc sense_cells {} {
 # gate driver: the ceiling's 30 wide units in four parts, each with its neighbours, and the stage
 proc driver_cells {part} {
     if {$part eq "stage"} {
-        mos driver_stage nfet_g5v0d10v5 8 2 [alternate GATE driver.SRC 6] [lrepeat 6 DRIVE] GND
+        mos driver_stage nfet_g5v0d10v5 4 1 [alternate GATE driver.SRC 6] [lrepeat 6 DRIVE] GND
         return
     }
     set fingers [expr {$part < 3 ? 8 : 7}]
@@ -614,13 +614,13 @@ set lag_y $rows_y
 row_start; sense_cells; driver_cells 1; driver_cells 2; driver_cells 3; driver_cells 4; limiter_resistors; row_end
 row_start; limiter_cells nmos; limiter_cells pmos; limiter_cells output; row_end
 
-# The lag capacitor is 14 by 5 units over the rows and a column of 3 at their right,
+# The lag capacitor is 17 by 5 units over the rows and a column of 3 at their right,
 # which has its own LAG stack. The compensation capacitors sit beyond, over tracks of
 # their bottom plates, and share one VIN stack. The equaliser's capacitor sits below
 # them over the middle row's VOUT track, and VLOW's right of the VIN stack over the
 # limiter row's GND track.
 set lag_x [expr {$rows_x0 + 1.0}]
-set column_x [expr {$lag_x + 14 * 33.06 + 1.0}]
+set column_x [expr {$lag_x + 17 * 33.06 + 1.0}]
 set column_stack_x [expr {$column_x + 33.06 + 1.0}]
 set comp_x [expr {$column_stack_x + 3.0}]
 set comp_w {CAPG 35 FOLDG 50}
@@ -640,7 +640,7 @@ extend_tracks {VOUT sense.EQG} [expr {$eq_stack_x + 1.0}] $eq_y
 extend_tracks limiter.VLOW [expr {$low_stack_x + 1.0}]
 spine
 
-capacitor ota_lag_cap 30 14 5 $lag_x $lag_y ota.LAG GND -3.0
+capacitor ota_lag_cap 30 17 5 $lag_x $lag_y ota.LAG GND -3.0
 capacitor ota_lag_column 30 1 3 $column_x $lag_y ota.LAG GND $column_stack_x
 set comp_y [expr {([lindex [track_near limiter.CAPG $rows_y] 1] + [lindex [track_near limiter.FOLDG $rows_y] 1]) / 2.0}]
 # Their tops are level, so that each top plate's bar clears the other array's bottom
