@@ -5,8 +5,8 @@
 * supply: corner VIN while starting, down to 2.4 V in 1 ms, then 90 steps of
 * 5 mV down to 1.95 V, each held 400 us with a 10 us edge
 * A sweep reads the lag network's settling rather than dropout (583 mV at
-* 1.6 V/ms against 384 mV from settled steps, ss_cold), because near the 2% point
-* the loop gain is low and the lag's tail settles over hundreds of microseconds.
+* 1.6 V/ms against 384 mV from these steps, ss_cold), because near the 2% point
+* the loop gain is low and the lag network settles slowly.
 .param top=2.4 step=5m hold=400u edge=10u
 bsupply supply 0 v = time < 3m ? {vdd} : time < 4m ? {vdd} - ({vdd} - top)*(time - 3m)/1m
 + : top - step*max(0, floor((time - 4m)/hold) - 1 + min(1, (time - 4m - floor((time - 4m)/hold)*hold)/edge))
@@ -33,8 +33,8 @@ let threshold = 0.98*regulated
 * Each step is the mean of the last 20 us of its hold, and a step whose mean
 * moved more than 0.5 mV from 40 us earlier has not settled. The 2% point is
 * interpolated between the last step above the threshold and the first below it.
-* At ss_cold the lockout falls (near VIN 2.15 V) before VOUT is 2% low, so the
-* figure is read at the step where VOUT collapses, to within one step.
+* With these steps the lockout falls at ss_cold (near VIN 2.15 V) before VOUT is
+* 2% low, and the figure is read where VOUT collapses, to within one step.
 let index = 0
 let found = 0
 let unsettled = 0

@@ -163,8 +163,11 @@ Phase margin of 43.3 degrees at 50 mA and 20 mOhm (ff_highrc_cold)
    The 50 mA, 20 mOhm case crosses over at 794 kHz with 43.3 degrees. The
    likely cause is the higher capacitance of the extracted wiring and the
    lag network at high capacitors, which has not been separated by a run. The same case gives 49.96
-   degrees at ff_cold in the sign-off run, where the passives are low. It is
-   not mended yet and is listed in ``signoff/pending``.
+   degrees at ff_cold in the sign-off run, where the passives are low. With
+   the driver stage at L 1 um and 88 lag units (revision 25e818d, see the
+   design notes) ``loop`` alone at this crossing gives 49.1 degrees at
+   1.03 MHz, and ``loop_light`` 53.1 degrees. The table above is from the
+   earlier run and was not redone.
 
 Thermal hysteresis of 18.96 C (ff_highrc_cold and ff_highrc_hot)
    The trip is 156.7 C and the release 137.8 C there. The cause has not been

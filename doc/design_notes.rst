@@ -72,6 +72,106 @@ VOUT mismatch rows missed with an 810 kOhm lag resistor (tt, 30 samples)
    about 12.5 to 16.5 mV (1.7438 and 1.8568 V, ``regulation``). The resistor
    is 600 kOhm.
 
+Phase margin of 47.6 degrees at no load and 50.0 degrees at 50 mA (ff_cold, extracted core)
+   Both met the specification's 45 degrees but left little for the crossings
+   (43.3 degrees at 50 mA, 20 mOhm, ff transistors with high resistors and
+   capacitors at -40 C). At 50 mA with 20 mOhm the crossover (813 kHz) lay
+   above the OTA's output pole near 580 kHz (the 600 kOhm lag resistor on
+   about 0.46 pF at DRIVE, by our estimate), and the common-source stage's
+   W 48, L 2 um gate was a large part of that capacitance. At no load the crossover (6.3 kHz) sits
+   between the lag zero (2 kHz) and the gate pole (about 15 kHz at ff_cold),
+   so the phase peaks near 48 degrees wherever the crossover goes. The stage
+   is now W 24, L 1 um, the same W/L with a quarter of the gate area, and the
+   lag capacitor is 88 units (157 pF), which the stepped dropout testbench
+   allows (see the dropout entries under Testbenches). The rows
+   ``phase_margin_50`` and ``phase_margin_light_50`` hold both cases at
+   50 degrees. The figures below are from ``signoff sim`` of revision
+   25e818d with the extracted core, least or greatest over each testbench's
+   cases. At the crossing of ff transistors with high resistors and
+   capacitors (-40 C, VIN 5.5 V) the 50 mA, 20 mOhm case now gives 49.1
+   degrees and no load 53.1 degrees (``crossings/crossings.toml``, same
+   revision).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row (figure)
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - phase_margin_50 (least, deg)
+        - 62.6
+        - 59.1
+        - 68.0
+        - 58.4
+        - 68.2
+      * - phase_margin_light_50 (least, deg)
+        - 60.4
+        - 69.3
+        - 60.5
+        - 51.4
+        - 76.3
+      * - undershoot (greatest, mV)
+        - 15.8
+        - 13.3
+        - 22.6
+        - 11.1
+        - 20.5
+      * - psr_1k (dB)
+        - 59.9
+        - 64.6
+        - 60.7
+        - 54.9
+        - 50.07
+      * - limit_loop_stability (least, deg)
+        - 73.2
+        - 84.4
+        - 86.2
+        - 53.6
+        - 83.4
+      * - startup_overshoot (V)
+        - 1.8044
+        - 1.8025
+        - 1.8055
+        - 1.8036
+        - 1.8097
+      * - model_agreement (%)
+        - 1.12
+        - 2.15
+        - 0.99
+        - 1.23
+        - 0.74
+
+   Before the change the same testbenches gave 47.6 degrees (no load) and
+   50.0 degrees (50 mA) at ff_cold and 51.5 dB at ff_hot (revision 6551307).
+   ``function`` reads 1.7989 to 1.7991 V and ``regulation`` 1.7981 to
+   1.8018 V over the five corners.
+
+PSR of 47.4 to 49.3 dB at ff_hot with a larger lag network (extracted core)
+   A lower lag zero takes loop gain from 1 kHz, and PSR at 1 kHz and 10 mA
+   follows that gain. With 110 lag units the no-load margin at ff_cold was
+   53.9 degrees but PSR fell to 49.3 dB, and 450 kOhm with 146 units gave
+   54.9 degrees and 47.4 dB. With the ripple on bias, refdiv and thermal
+   alone PSR is 95.8 dB, and on the schematic the OTA on a clean supply
+   raises it only from 51.8 to 54.1 dB, so most of the ripple comes in
+   through the pass device and is held down by the loop. The stage at L 1 um
+   costs 0.4 dB through its output conductance. The capacitor stops at 88
+   units, which leaves PSR 0.07 dB above the stretch row at ff_hot. More
+   margin on either side needs a higher gate pole at no load (the
+   pass-to-diode ratio is about 2200 there) or less ripple through the pass
+   device. These runs used copies of the extracted netlist with units or
+   segment lengths changed, outside the repository.
+
+Feed-forward capacitor across the lag resistor, not taken
+   An 8 pF capacitor from DRIVE across the first 192 kOhm of the lag
+   resistor lowers the amplifier's gain above about 100 kHz without touching
+   1 kHz. It raised the 50 mA, 20 mOhm margin from 50.0 to 61.2 degrees but
+   cost 0.8 degrees at no load (ff_cold, extracted netlist copy with an ideal
+   capacitor). The shorter stage gives most of that gain at 50 mA with
+   nothing added on DRIVE, whose wiring already costs phase there.
+
 Limiter and sense mirrors
 -------------------------
 
@@ -404,6 +504,34 @@ Limiter CAPG above VIN as the blanking ends (extracted core, 5.504 V at ff_hot),
 
 Testbenches
 -----------
+
+Dropout read from the lag network's settling (583.2 mV at ss_cold, extracted core)
+   ``dropout`` swept VIN down at 1.6 V/ms and read where VOUT had fallen 2%.
+   Near that point the pass device and the OTA leave little loop gain, and
+   the lag network settles slowly, so VOUT trailed the ramp and the reading
+   depended on the sweep rate. The earlier entry on a 200 pF lag capacitor
+   (640 mV) measured this too. The testbench now holds 5 mV steps of VIN for
+   400 us each, from 2.4 V down to 1.95 V, interpolates the 2% point between
+   the last step above it and the first below, and prints no figure unless
+   every step up to it moved less than 0.5 mV in its last 40 us. It also
+   prints the pass current there (``pass_ma``, 49.7 to 50.0 mA). It takes
+   about 80 s a corner. The five corners read 333.9 (tt), 384.4 (ss_cold),
+   432.9 (ss_hot), 278.0 (ff_cold) and 359.0 mV (ff_hot), revision 25e818d,
+   extracted core.
+
+Dropout steps not yet settled at ss_cold (extracted core), open
+   The steps are still short of settled. At ss_cold a copy of the testbench
+   with every step held ten times longer (4 ms, 100 us edges) reads 389.4 mV
+   against 384.4 mV, and VOUT at VIN 2.157 V is 1.7707 V there against
+   1.7782 V. A DC sweep of the same deck from VIN 3.0 V down in 2 mV steps,
+   started from a 6 ms transient operating point, finds the 2% point at
+   406.7 mV with 50.03 mA in the pass device, and the lockout between VIN
+   2.150 and 2.160 V. With 400 us steps the lockout comes first and ends the
+   run of steps. We take the slow part to be the lag network's own pole (the
+   OTA's output resistance on 157 pF), which the low loop gain near the 2%
+   point no longer speeds up, but no run has separated it. The DC sweep took 9.8 minutes at ss_cold, too long for the five
+   corners in CI. These copies ran outside the repository on revision
+   25e818d. ``signoff/pending`` keeps the item open.
 
 Load current sources pulling VOUT below ground
    An ideal current sink on VOUT draws its current from the substrate diodes

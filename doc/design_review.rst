@@ -6,7 +6,8 @@ it, working concrete cases by hand from the kit's model cards. A second reading
 of the plan and the specification added cases 10 to 12, and a review of the
 first transistor-level design added cases 13 to 19. A review of the limiter at
 its fault edges on the extracted core added cases 20 to 23, and a review of
-the redesigned limiter (revision c8c6f53) added cases 24 to 26. Each case below held
+the redesigned limiter (revision c8c6f53) added cases 24 to 26, and a check of the
+dropout testbench added case 27. Each case below held
 for the plan as written. The table gives the failing case, its severity, the
 fix taken into the design and the testbench or run that covers it. Rows are
 named as in ``signoff/marfold.limits.toml``.
@@ -349,3 +350,20 @@ named as in ``signoff/marfold.limits.toml``.
        slower).
      - The clean clone's ``.ci/run`` of revision 305647c took 1494 s on 8
        cores.
+   * - 27
+     - ss_cold, VIN swept down at 1.6 V/ms with 50 mA: the 2% point read
+       583.2 mV (extracted core), but it was the lag network trailing the
+       ramp. A DC sweep from a transient operating point gives 406.7 mV
+       there. The testbench's reading had been taken as the reason the lag
+       capacitor could not grow, which held the no-load phase margin at
+       47.6 degrees (ff_cold).
+     - moderate
+     - ``dropout`` holds 5 mV steps of VIN for 400 us each and prints the
+       pass current at the 2% point (384.4 mV at ss_cold). The steps are
+       still short of settled there (389.4 mV with 4 ms steps), which stays
+       open in ``signoff/pending``. The lag
+       capacitor went from 73 to 88 units and the driver stage from L 2 to
+       L 1 um (see ``doc/design_notes.rst``).
+     - Row ``dropout`` on the settled testbench at every corner, rows
+       ``phase_margin_50`` and ``phase_margin_light_50`` (at least 50 degrees,
+       every corner).
