@@ -519,7 +519,7 @@ Dropout read from the lag network's settling (583.2 mV at ss_cold, extracted cor
    432.9 (ss_hot), 278.0 (ff_cold) and 359.0 mV (ff_hot), revision 25e818d,
    extracted core.
 
-Dropout steps not yet settled at ss_cold (extracted core), open
+Dropout steps not yet settled (extracted core), open
    The steps are still short of settled. At ss_cold a copy of the testbench
    with every step held ten times longer (4 ms, 100 us edges) reads 389.4 mV
    against 384.4 mV, and VOUT at VIN 2.157 V is 1.7707 V there against
@@ -529,9 +529,14 @@ Dropout steps not yet settled at ss_cold (extracted core), open
    2.150 and 2.160 V. With 400 us steps the lockout comes first and ends the
    run of steps. We take the slow part to be the lag network's own pole (the
    OTA's output resistance on 157 pF), which the low loop gain near the 2%
-   point no longer speeds up, but no run has separated it. The DC sweep took 9.8 minutes at ss_cold, too long for the five
-   corners in CI. These copies ran outside the repository on revision
-   25e818d. ``signoff/pending`` keeps the item open.
+   point no longer speeds up, but no run has separated it. The DC sweep
+   took 9.8 minutes at ss_cold. The same sweep in 10 mV steps takes about
+   two minutes a corner but reads 394.3 mV at ss_cold, with VOUT above
+   the 2% point at VIN 2.158 V where the 2 mV sweep is below it, so the
+   sweep lands on different states near the lockout. Its other corners read
+   333.7 (tt), 432.3 (ss_hot), 303.6 (ff_cold) and 359.3 mV (ff_hot),
+   against 278.0 mV from the steps at ff_cold. These copies ran outside the
+   repository on revision 25e818d. ``signoff/pending`` keeps the item open.
 
 Load current sources pulling VOUT below ground
    An ideal current sink on VOUT draws its current from the substrate diodes
