@@ -89,7 +89,7 @@ xni4 uvraw vinok GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=
 xruv uvraw uv GND sky130_fd_pr__res_high_po_0p35 l=100
 xcuv uv GND sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* off logic, run = nor(enoff, uv, HOT)
+* off logic, OFFB = nor(enoff, uv, HOT)
 xpr1 run1 enoff VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpr2 run2 uv run1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpr3 runpull HOT run2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -97,20 +97,20 @@ xpr3 runpull HOT run2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as
 * while its bias comes up, and OFF must still be asserted when it does. A glitch of
 * OFF after the lines have started cuts IB_DRV at once and kicks the driver's source
 * node below ground.
-xrrun runpull run GND sky130_fd_pr__res_high_po_0p35 l=5000
+xrrun runpull OFFB GND sky130_fd_pr__res_high_po_0p35 l=5000
 xcrunpull runpull VIN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xnr1 run enoff GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnr2 run uv GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnr3 run HOT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcrun run VIN sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xnr1 OFFB enoff GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr2 OFFB uv GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr3 OFFB HOT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrun OFFB VIN sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* OFF and OFFB buffers
-xpo1 OFF run VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xno1 OFF run GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpo2 OFFB OFF VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xno2 OFFB OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* OFF buffer
+* OFFB is the slow node itself, without a buffer, so the pass gate's off pull-up fades
+* over the release instead of opening on a sharp edge. Through its overlap that edge
+* lifted GATE 0.6 mV above VIN (extracted core, ff_cold).
+xpo1 OFF OFFB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno1 OFF OFFB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcoff OFF GND sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcoffb OFFB VIN sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * mirror hop
 * Always on. While disabled its 1 uA flows from xpmo through xrp, and the lines are
@@ -137,8 +137,8 @@ xcpc pcas VIN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * line capacitors
 * Each idle line rests at a few tens of mV on a diode at zero current. 2 pF keeps
-* what is left of the turn-on kick from taking it below ground.
-xcota_line IB_OTA GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* what is left of the turn-on kick from taking it below ground. IB_OTA has a floor
+* current instead (below).
 xclim_line IB_LIM GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcss_line IB_SS GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcth_line IB_TH GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -148,6 +148,11 @@ xcdrv_line IB_DRV GND sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * IB_OTA, 2 uA
 xpota ota1 pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 xcota IB_OTA pcas ota1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+* A floor of about 25 nA from the housekeeping bias, always on, so the error amplifier's
+* tail never floats. At zero current its tail node rose to about 1.2 V while disabled and
+* fell within half a microsecond when the line came up, which took its degeneration nodes
+* about 2 mV below ground (extracted core, ff_cold). The floor adds about 1% to IB_OTA.
+xpota_floor IB_OTA ph VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * IB_DRV, 2 uA, off while OFF
 xpdrv drv1 pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2

@@ -12,6 +12,6 @@ xsense VIN GND GATE VOUT S1 S2 PBIAS sense
 
 * two-mirror foldback limiter, sources into GATE through LIMIT
 * Its threshold VTH is a tap of VREF, lowered by shorting VTB.
-xlimiter VIN GND VOUT S1 S2 LIMIT IB_LIM VTH VTB BLANK PBIAS limiter
+xlimiter VIN GND VOUT S1 S2 LIMIT IB_LIM VTH VTB BLANK PBIAS OFF limiter
 
 .ends ldo_core

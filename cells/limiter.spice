@@ -1,5 +1,5 @@
 * limiter: two-mirror foldback current limit
-.subckt limiter VIN GND VOUT S1 S2 GATE IB VTH VTB BLANK PBIAS
+.subckt limiter VIN GND VOUT S1 S2 GATE IB VTH VTB BLANK PBIAS OFF
 
 * bias
 * long diode for the 1 uA bias
@@ -88,6 +88,13 @@ xcapref LIMIT1 VTH TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32
 xidle1 IDLE1 IDLE1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlimit1 LIMIT1 LIMIT1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpulldown1 CAPG LIMIT1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Both diodes rest at zero current while the part is disabled, and after a VIN ramp
+* LIMIT1 was coupled 0.9 mV below ground as they decayed (extracted core, ff_hot).
+* They are grounded while OFF, when the cap loop has nothing to do. OFF falls over
+* about 50 us, so IDLE1 rises onto its diode without an edge.
+* minimum size, sinks the 1 uA tail
+xidle1hold IDLE1 OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlimit1hold LIMIT1 OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fold blanking
 * BLANK is high from OFF until the soft-start is done or its timer runs out. xblank grounds
@@ -98,6 +105,12 @@ xpulldown1 CAPG LIMIT1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32
 xblank TAIL2 BLANK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum size, sinks the 0.25 uA offset
 xhold TAP BLANK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The fold comparator's diodes carry no current while the tail is grounded, and the
+* neighbouring diodes' decay after a VIN ramp coupled IDLE2 about 10 mV below ground
+* (extracted core, ff_hot). Both are grounded while BLANK is high.
+* minimum size, as xhold
+xidlehold IDLE2 BLANK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlimithold LIMIT2 BLANK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fold comparator
 * same sizes as the cap comparator
@@ -144,5 +157,18 @@ xfast2on FOLDG VLOW FASTS GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.1
 xfast2 FASTS S2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * same as the cap output
 xoutfold GATE FOLDG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10
+
+* gate hold during the start
+* From OFF until BLANK falls, GATE is held at VIN by a current source through a switch,
+* so the pass gate keeps a driven path after the off pull-up releases and while the
+* error amplifier's output rises into the stage. Near VIN the source acts as about
+* 0.5 MOhm and DRIVE's edge no longer lifts GATE above VIN. It is released once the
+* loop holds GATE, so the no-load phase margin does not see it.
+* a quarter unit, 62 nA, so its release moves the pass current by under 0.15 mA
+xgatehold HOLDS PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L 1 against leakage into GATE once open
+xgateswitch GATE BLANKB HOLDS VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xblankinvp BLANKB BLANK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xblankinvn BLANKB BLANK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends limiter

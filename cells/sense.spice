@@ -29,6 +29,15 @@ xcascode1 D1 X1 S1 GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32
 * tenfold and D1 to near VIN, and X1 would otherwise follow on 0.25 uA, about a microsecond.
 * About 0.8 uA at 50 mA, which moves D1 only tens of millivolts below VOUT.
 xboost1 X1 SGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* X1 ceiling
+* At a start S1 runs ahead of VOUT, the equaliser cannot bring D1 down to VOUT, and X1 rose
+* to VIN at about 2 V/us and was lifted past it on arrival (extracted core, ff_cold). Four
+* diodes stop it about 4 V above S1, well above the cascode's 1.4 V at the cap. At the cap
+* each diode sits near 0.35 V and leaks under a nanoampere.
+xceil1a X1 X1 C1A GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xceil1b C1A C1A C1B GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xceil1c C1B C1B C1C GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xceil1d C1C C1C S1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second mirror
 * same as the first
@@ -38,5 +47,9 @@ xeq2 X2 EQG D2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 xeqload2 X2 PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcascode2 D2 X2 S2 GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xboost2 X2 SGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xceil2a X2 X2 C2A GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xceil2b C2A C2A C2B GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xceil2c C2B C2B C2C GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xceil2d C2C C2C S2 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends sense

@@ -19,6 +19,10 @@ set spine_pitch 0.8
 set ports {VIN GND VOUT FB SS GATE LIMIT IB_OTA IB_DRV IB_LIM VTH VTB OFF OFFB BLANK}
 set wide {VIN 1.2 GND 1.2 GATE 0.6 LIMIT 0.6 driver.SRC 0.6}
 set spine_nets [concat $ports ota.LAG]
+# OFFB is a slow node held through megohms, so its trunk runs beside VIN rather than
+# beside the limiter's TAP, whose release at the end of the blanking lifted it 2 mV
+# above VIN (29 fF)
+set spine_beside {OFFB VIN}
 
 # geometry helpers
 
@@ -276,7 +280,13 @@ proc spine {} {
     foreach track $tracks { dict incr counts [lindex $track 0] }
     set x [expr {$::rows_x0 - $::gap_width}]
     set trunks [dict create]
-    dict for {net count} $counts {
+    set order [dict keys $counts]
+    foreach {net neighbour} $::spine_beside {
+        set order [lsearch -all -inline -not -exact $order $net]
+        set order [linsert $order [expr {[lsearch -exact $order $neighbour] + 1}] $net]
+    }
+    foreach net $order {
+        set count [dict get $counts $net]
         if {$count < 2 && $net ni $spine_nets} continue
         set half [expr {[width_of $net 0.3] / 2.0}]
         set x [expr {$x - $half}]
@@ -341,7 +351,7 @@ proc capacitor {cell w nx ny x y top bottom stack_x} {
     }
     set ty [lindex [track_near $top $y1] 1]
     rect m4 [expr {$stack_x - 0.5}] [expr {$bar - 0.5}] [expr {$cx + 0.5}] [expr {$bar + 0.5}]
-    rect m4 [expr {$stack_x - 0.5}] [expr {$ty - 0.5}] [expr {$stack_x + 0.5}] [expr {$bar + 0.5}]
+    rect m4 [expr {$stack_x - 0.5}] [expr {min($ty, $bar) - 0.5}] [expr {$stack_x + 0.5}] [expr {max($ty, $bar) + 0.5}]
     via 2 $stack_x $ty
     via 3 $stack_x $ty
     rect m3 [expr {$stack_x - 0.4}] [expr {$ty - 0.4}] [expr {$stack_x + 0.4}] [expr {$ty + 0.4}]
@@ -383,13 +393,25 @@ proc sense_cells {} {
     mos sense_eqbias pfet_g5v0d10v5 2 4 {sense.EQG VIN} {limiter.PBIAS} VIN
     mos sense_eqload2 pfet_g5v0d10v5 2 4 {sense.X2 VIN} {limiter.PBIAS} VIN
     dummy sense_load_dummy_right pfet_g5v0d10v5 2 4 1 VIN
+    # Each boost sits beside its own cascode. In one cell their X1 and X2 escapes ran
+    # side by side, and X1's rise at a start lifted X2 above VIN.
     mos sense_cascode1 nfet_g5v0d10v5 8 1 {sense.D1 S1} {sense.X1} GND
+    mos sense_boost1 pfet_g5v0d10v5 1 8 {sense.X1 VIN} {GATE} VIN
+    mos sense_ceiling1 nfet_g5v0d10v5 1 4 {sense.X1 sense.C1A sense.C1B sense.C1C S1} \
+        {sense.X1 sense.C1A sense.C1B sense.C1C} GND
     mos sense_cascode2 nfet_g5v0d10v5 8 1 {sense.D2 S2} {sense.X2} GND
-    mos sense_boost pfet_g5v0d10v5 1 8 {sense.X1 VIN sense.X2} {GATE GATE} VIN
+    mos sense_boost2 pfet_g5v0d10v5 1 8 {sense.X2 VIN} {GATE} VIN
+    mos sense_ceiling2 nfet_g5v0d10v5 1 4 {sense.X2 sense.C2A sense.C2B sense.C2C S2} \
+        {sense.X2 sense.C2A sense.C2B sense.C2C} GND
 }
 
 # gate driver: the ceiling's 30 wide units in four parts, each with its neighbours, and the stage
 proc driver_cells {part} {
+    # The off pull-up opens the row, next to the spine, so that the slow OFFB has a short track.
+    if {$part eq "off"} {
+        mos driver_off_p pfet_g5v0d10v5 4 0.5 {GATE VIN} {OFFB} VIN
+        return
+    }
     if {$part eq "stage"} {
         mos driver_stage nfet_g5v0d10v5 8 2 [alternate GATE driver.SRC 6] [lrepeat 6 DRIVE] GND
         return
@@ -410,7 +432,6 @@ proc driver_cells {part} {
             dummy driver_diode_dummy_left pfet_g5v0d10v5 4 0.5 2 VIN
             mos driver_diode pfet_g5v0d10v5 4 0.5 [alternate GATE VIN 5] [lrepeat 5 GATE] VIN
             dummy driver_diode_dummy_right pfet_g5v0d10v5 4 0.5 2 VIN
-            mos driver_off_p pfet_g5v0d10v5 4 0.5 {GATE VIN} {OFFB} VIN
         }
     }
 }
@@ -524,6 +545,14 @@ proc limiter_cells {part} {
             mos limiter_bias nfet_g5v0d10v5 2 4 {IB_LIM GND limiter.PBIAS} {IB_LIM IB_LIM} GND
             dummy limiter_bias_dummy_right nfet_g5v0d10v5 2 4 1 GND
             mos limiter_blank nfet_g5v0d10v5 1 0.5 {limiter.TAIL2 GND limiter.TAP} {BLANK BLANK} GND
+            # fold diode holds, then BLANKB and the gate hold next to them, so that the
+            # BLANK and BLANKB tracks stay short
+            mos limiter_fold_hold nfet_g5v0d10v5 1 0.5 {limiter.IDLE2 GND limiter.LIMIT2} {BLANK BLANK} GND
+            mos limiter_blank_inv_n nfet_g5v0d10v5 1 1 {limiter.BLANKB GND} {BLANK} GND
+            mos limiter_blank_inv_p pfet_g5v0d10v5 1 1 {limiter.BLANKB VIN} {BLANK} VIN
+            mos limiter_gate_switch pfet_g5v0d10v5 1 1 {LIMIT limiter.HOLDS} {limiter.BLANKB} VIN
+            mos limiter_gate_hold pfet_g5v0d10v5 2 16 {limiter.HOLDS VIN} {limiter.PBIAS} VIN
+            mos limiter_cap_hold nfet_g5v0d10v5 1 0.5 {limiter.IDLE1 GND limiter.LIMIT1} {OFF OFF} GND
             # threshold shorts, VOUT-low detector with its clamp diodes, and the replica's sink
             mos limiter_vtb nfet_g5v0d10v5 4 0.5 {GND VTB GND} {BLANK limiter.VLOW} GND
             mos limiter_low nfet_g5v0d10v5 1 1 {limiter.VLOW GND limiter.LOWMID limiter.VLOW} \
@@ -611,7 +640,7 @@ row_start; ota_cells input; ota_cells short; ota_cells nmos; driver_cells stage;
 set lag_y $rows_y
 # The sense devices, the driver's ceiling and the limiter's resistors share the middle
 # row, as high as the limiter's resistor units, and the limiter has the top row.
-row_start; sense_cells; driver_cells 1; driver_cells 2; driver_cells 3; driver_cells 4; limiter_resistors; row_end
+row_start; driver_cells off; sense_cells; driver_cells 1; driver_cells 2; driver_cells 3; driver_cells 4; limiter_resistors; row_end
 row_start; limiter_cells nmos; limiter_cells pmos; limiter_cells output; row_end
 
 # The lag capacitor is 14 by 5 units over the rows and a column of 3 at their right,
