@@ -98,10 +98,12 @@ xpr3 runpull HOT run2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as
 * OFF after the lines have started cuts IB_DRV at once and kicks the driver's source
 * node below ground.
 xrrun runpull OFFB GND sky130_fd_pr__res_high_po_0p35 l=5000
+* runpull's 2 pF dates from the second attempt and was not tried without
 xcrunpull runpull VIN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xnr1 OFFB enoff GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnr2 OFFB uv GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnr3 OFFB HOT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 10 pF with xrrun sets the 50 us release, and to VIN it holds OFFB against the core's tracks
 xcrun OFFB VIN sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * OFF buffer
@@ -110,6 +112,8 @@ xcrun OFFB VIN sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * lifted GATE 0.6 mV above VIN (extracted core, ff_cold).
 xpo1 OFF OFFB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xno1 OFF OFFB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* to GND, the rail OFF rests on while running. It slows OFF's edges into the core's
+* switches and was not tried without.
 xcoff OFF GND sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * mirror hop
@@ -133,25 +137,25 @@ xpmo pbias enon VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 * the cascode channels at once, and the part of that charge drawn through the
 * drains pulls the idle lines below ground.
 xcpb pbias VIN sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* so the cascode gates slew with the mirror gates
 xcpc pcas VIN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * line capacitors
-* Each idle line rests at a few tens of mV on a diode at zero current. 2 pF keeps
-* what is left of the turn-on kick from taking it below ground. IB_OTA has a floor
-* current instead (below).
+* IB_LIM, IB_SS and IB_TH rest at a few tens of mV on a diode at zero current while
+* disabled. 2 pF keeps the turn-on kick from taking them below ground. Floors like
+* IB_OTA's in their place cost the thermal trip 3.3 C at ff (hysteresis 17.2 C), and
+* on IB_TH alone HOT dipped 0.6 mV below ground (extracted core, ff_cold).
 xclim_line IB_LIM GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcss_line IB_SS GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcth_line IB_TH GND sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* 20 pF on IB_DRV slows the driver's ceiling as OFF releases
-xcdrv_line IB_DRV GND sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * IB_OTA, 2 uA
 xpota ota1 pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 xcota IB_OTA pcas ota1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-* A floor of about 25 nA from the housekeeping bias, always on, so the error amplifier's
-* tail never floats. At zero current its tail node rose to about 1.2 V while disabled and
-* fell within half a microsecond when the line came up, which took its degeneration nodes
-* about 2 mV below ground (extracted core, ff_cold). The floor adds about 1% to IB_OTA.
+* The floor keeps the error amplifier's tail from floating. Without it the tail node rose
+* to about 1.2 V while disabled and fell within half a microsecond when the line came up,
+* which took the degeneration nodes about 2 mV below ground (extracted core, ff_cold).
+* W 0.5, L 20 is a twentieth of the housekeeping diode, about 1% of IB_OTA.
 xpota_floor IB_OTA ph VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * IB_DRV, 2 uA, off while OFF

@@ -24,7 +24,9 @@ xdiode GATE GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=
 * falls. Without it SRC floated: the ceiling's channel drew part of its charge from SRC
 * as it formed (0.37 V at ff_cold), and the OTA's bias start pulsed IN through the stage
 * at ff_hot. The fall of SRC that followed kicked IN or SRC below ground.
-xoffsource SRC OFF GND GND sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W 4, because OFF's track couples about 29 fF onto SRC, and with W 1 the falling OFF
+* still pulled SRC 0.5 mV below ground through the switch (extracted core, ff_hot).
+xoffsource SRC OFF GND GND sky130_fd_pr__nfet_05v0_nvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoffn IB OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoffp GATE OFFB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends driver

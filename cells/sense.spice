@@ -32,8 +32,9 @@ xboost1 X1 SGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.
 * X1 ceiling
 * At a start S1 runs ahead of VOUT, the equaliser cannot bring D1 down to VOUT, and X1 rose
 * to VIN at about 2 V/us and was lifted past it on arrival (extracted core, ff_cold). Four
-* diodes stop it about 4 V above S1, well above the cascode's 1.4 V at the cap. At the cap
-* each diode sits near 0.35 V and leaks under a nanoampere.
+* diodes to S1 stop it 2.6 V above S1 at ff_hot. At ff_cold they are stiffer and X1 still
+* ends within 30 mV of VIN, but it arrives on their current and no longer passes it. At
+* 50 mA the cascode needs about 1.37 V, a third of a volt per diode.
 xceil1a X1 X1 C1A GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xceil1b C1A C1A C1B GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xceil1c C1B C1B C1C GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

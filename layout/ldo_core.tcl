@@ -421,7 +421,7 @@ proc driver_cells {part} {
     switch $part {
         1 {
             mos driver_off_n nfet_g5v0d10v5 2 0.5 {IB_DRV GND} {OFF} GND
-            mos driver_off_source nfet_05v0_nvt 1 4 {driver.SRC GND} {OFF} GND
+            mos driver_off_source nfet_05v0_nvt 4 4 {driver.SRC GND} {OFF} GND
         }
         2 {
             dummy driver_bias_dummy_left nfet_g5v0d10v5 2 2 1 GND
