@@ -189,8 +189,9 @@ Start-up stress of 5.559 V with the VOUT-low switch below it (ff_cold)
    snapped from 0 V to VIN within a microsecond as the limiter's bias came up,
    and kicked EQG 19 mV and VLOW 5 mV below ground. VLOW is clamped near 1.8 V
    by two NMOS diodes and has 0.1 pF to ground, and EQG has 0.5 pF to VOUT.
-   The equaliser outputs X1 and X2 still rise 3 to 12 mV above VIN as the
-   soft-start begins (``startup``, schematic), which stays open with the row.
+   The equaliser outputs X1 and X2 still rose 3 to 12 mV above VIN as the
+   soft-start began (``startup``, schematic), until they were given ceilings
+   (see Device stress at start-up).
 
 Fold loop margin of 44.6 degrees at a short (ff_cold)
    With the sense drains following VOUT, the fold loop at a short crossed over
@@ -389,18 +390,135 @@ Driver input 2 mV below ground as the ceiling turned on (5.502 V at ff_cold)
    back within a microsecond and kicked DRIVE below ground through the stage.
    A native switch on OFF now holds SRC until IB is up.
 
-Pass gate above VIN as the soft-start begins (5.502 V at ff_cold), open
+Pass gate above VIN as the soft-start begins (5.502 V at ff_cold)
    After the off pull-up releases, GATE is held only by the gate diode at zero
    current, and the stage's gate-drain overlap (about 25 fF onto 7.5 pF) lifts
    it 1.5 to 2 mV above VIN as DRIVE rises about 0.45 V. A 10 nA floor in the
    diode cost 7.6 degrees of no-load phase margin at ff_cold, and a 1 MOhm hold
    from GATE to VIN left 5.501 V and 44.96 degrees (``loop_light``, ff_cold).
-   Both were taken out.
+   Both were taken out. The fourth attempt holds GATE only while BLANK is high
+   (see below).
 
-Limiter CAPG above VIN as the blanking ends (extracted core, 5.504 V at ff_hot), open
+Limiter CAPG above VIN as the blanking ends (extracted core, 5.504 V at ff_hot)
    When BLANK releases the fold comparator's tail, IDLE2 rises from 0 to about
-   0.8 V. Its channel track runs beside CAPG's (13 fF), and CAPG, idle at VIN on
-   its pull-up and 2.45 pF, is kicked about 4 mV above VIN (``startup``).
+   0.8 V. Its channel track ran beside CAPG's (13 fF), and CAPG, idle at VIN on
+   its pull-up and 2.45 pF, was kicked about 4 mV above VIN (``startup``). With
+   the limiter's tracks as they are now, CAPG stays below VIN in every
+   start-up (extracted core, ff_hot and ff_cold).
+
+Fold diode 10 mV below ground after a VIN ramp (extracted core, 5.510 V at ff_hot)
+   While the part is disabled the limiter's four comparator diodes carry no
+   current. A 10 us VIN ramp lifts them 0.1 to 0.5 V, and they decay on their
+   own subthreshold current at different rates. LIMIT1 and LIMIT2 fell more
+   slowly than IDLE2 and pulled it about 10 mV below ground through 33 fF of
+   track coupling, about 70 us into the EN-step cases (``startup``). IDLE2 and
+   LIMIT2 are now grounded by switches while BLANK is high, that is, for as
+   long as the fold's tail is grounded.
+
+LIMIT1 0.9 mV below ground while disabled (extracted core, ff_hot)
+   With the fold diodes held, the cap comparator's LIMIT1 was the next diode
+   pulled below ground by its neighbours' decay. IDLE1 and LIMIT1 are grounded
+   while OFF is high, when the cap loop has nothing to do. OFF falls over tens
+   of microseconds, so IDLE1 rises onto its diode without an edge.
+
+Pass gate 0.6 mV above VIN as the off pull-up opened (extracted core, ff_cold)
+   With GATE held by the new hold, the remaining kick came from OFFB itself:
+   its buffer swung 5.5 V within a microsecond, and the overlap of xoffp lifted
+   GATE. The buffer is gone and OFFB is the off logic's slow node (5 MOhm into
+   10 pF, about 50 us), so xoffp fades instead of opening on an edge.
+
+OFFB 2 mV above VIN as the blanking ended (extracted core, 5.502 V at ff_cold)
+   As a slow node OFFB is held through megohms, and the limiter's TAP, which
+   rises 0.69 V within a microsecond when the blanking ends, coupled into it
+   through 29 fF of parallel track in the middle row. The off pull-up is now
+   drawn at the start of that row, next to the spine, so that OFFB's track is
+   a few microns long, and its spine trunk runs beside VIN.
+
+VLOW capacitor cut off from VLOW (layout, LVS)
+   Adding cells to the limiter's row moved the VLOW track above the top of
+   its capacitor, and the capacitor's m4 stack then met the top plate's bar
+   at a corner only, so LVS found the plate on a net of its own. The stack now
+   spans from the bar to the track whichever is higher.
+
+Sense equaliser output 3 to 5 mV above VIN (extracted core, 5.503 V at ff_cold)
+   At a start S2 runs ahead of VOUT, the equaliser cannot bring D2 down to
+   VOUT, and X2 rises to VIN at about 2 V/us. The two boost devices were one
+   cell, so the X1 and X2 escapes ran side by side, and X1, still rising,
+   lifted X2 past VIN. With the boosts split, X2 still went 5 mV over on the
+   bench's own time steps, but only 0.2 mV with a 20 ns step limit, which is
+   trapezoidal ringing as it arrives at the rail. Each X node now has a
+   ceiling of four NMOS diodes to its sense resistor. At ff_hot it stops X1
+   2.6 V above S1. At ff_cold the diodes are stiffer and X1 still ends within
+   30 mV of VIN, but it arrives on their current, and no X pair comes within
+   0.5 mV of the rating (``startup``, extracted core). At 50 mA the cascode
+   needs about 1.37 V, a third of a volt per diode.
+
+Thermal comparator's second stage 1.2 mV below ground (ff_cold)
+   o2 floats while disabled, and as the bias arrived the channel of its PMOS
+   (W 8, L 8, a copy of the load) formed and drew it below ground. The same
+   figure came with trapezoidal and gear integration and with a 20 ns step
+   limit. The PMOS is now W 4, L 4, a quarter of the gate with the same W/L.
+   At W 2, L 2 the hysteresis fell to 19.14 C at tt (``thermal``), against
+   20.07 C before.
+
+Error amplifier's degeneration nodes 2 mV below ground (extracted core, ff_cold)
+   With IB_OTA at zero current while disabled, the amplifier's tail node rose
+   to about 1.2 V and fell within half a microsecond when the line came up,
+   and DEGN dipped. The dip depends on the time step (-2.6 mV, -0.64 mV with
+   gear integration, none with a 20 ns step limit), but the edge behind it is
+   real. IB_OTA now has an always-on floor of about 25 nA from the housekeeping
+   bias, so the tail never floats, and its 2 pF line capacitor is gone.
+
+Thermal trip 3.3 C low with floors on the other lines (ff_cold)
+   The same floor on IB_LIM and IB_SS, in place of their capacitors, passed
+   ``startup`` but moved the thermal trip from 153.2 to 149.8 C and the
+   hysteresis to 17.24 C at ff (``thermal``). The cause was not analysed, and
+   both lines keep their capacitors. A floor on IB_TH made HOT dip 0.6 mV
+   below ground at ff_cold (``startup``, extracted core), so IB_TH keeps its
+   capacitor too.
+
+Driver's source node 0.5 mV below ground as OFF fell (extracted core, ff_hot)
+   OFF's track couples about 29 fF onto SRC, and a W 1 native switch holding
+   SRC let the falling OFF pull it 0.5 mV down. The switch is W 4. The 20 pF
+   capacitor that slowed IB_DRV as OFF released is gone, because the switch
+   holds SRC until the ceiling conducts.
+
+Fourth attempt: a driven path for every node (extracted core)
+   The first three attempts slowed edges with capacitors. This one gives every
+   node a driven path at every instant, and orders each hand-over so that the
+   new driver holds a node before the old one lets go:
+
+   * The fold comparator's diodes are grounded while its tail is grounded
+     (BLANK), and the cap comparator's while the part is off (OFF).
+   * From OFF until BLANK falls, GATE is held at VIN by a 62 nA current source
+     through a switch on BLANKB, which near VIN acts as about 0.5 MOhm. The
+     error amplifier's output rises into the stage under this hold, and the
+     loop holds GATE before it is released, so the no-load margin never sees
+     it.
+   * OFFB is the off logic's slow node, so the off pull-up fades over about
+     50 us.
+   * The sense equaliser outputs run into diode ceilings instead of arriving
+     at VIN alone.
+   * IB_OTA never idles at zero current.
+
+   Capacitors taken out: the OFFB buffer's 3.2 pF, IB_OTA's 2 pF and the
+   20 pF on IB_DRV, about 25 pF. The others stay, each with its reason beside
+   it. The logic stages' 10 pF and the mirror gates' 20 pF set the pace of the
+   enable sequence, the soft-start and timer capacitors set times, and the
+   small ones hold nodes that still have no other path at some instant (the
+   other idle lines, drv2, db and o2 in the thermal comparator, VLOW, EQG). A
+   few (runpull, OFF, hotb) were not tried without.
+
+   On revision ff77ac9 (extracted core) ``startup`` gives 5.500 V at ff_hot
+   and ff_cold, with largest pairs of 5.5003 and 5.5004 V, against 5.510 and
+   5.503 V before. The rows the changes could move all hold at every corner:
+   ``phase_margin_light`` 47.375 degrees at ff_cold, ``limit_loop_stability``
+   48.75 degrees at ff_cold, ``thermal_hysteresis`` 21.47 C at ff, and the
+   quiescent current 114.63 uA at tt (113.25 uA in the sign-off run of
+   31adfdd). What is left is FOLDG about 0.4 mV above VIN as the
+   blanking ends, lifted by LIMIT2 through the fold output's pull-down, and a
+   few pairs near 0.3 mV. The row is met by less than half a millivolt, so a
+   change to the core's tracks near FOLDG, OFFB or SRC can bring it back.
 
 Testbenches
 -----------

@@ -6,7 +6,8 @@ it, working concrete cases by hand from the kit's model cards. A second reading
 of the plan and the specification added cases 10 to 12, and a review of the
 first transistor-level design added cases 13 to 19. A review of the limiter at
 its fault edges on the extracted core added cases 20 to 23, and a review of
-the redesigned limiter (revision c8c6f53) added cases 24 to 26. Each case below held
+the redesigned limiter (revision c8c6f53) added cases 24 to 26, and a review of
+the start-up stress after its third attempt added case 27. Each case below held
 for the plan as written. The table gives the failing case, its severity, the
 fix taken into the design and the testbench or run that covers it. Rows are
 named as in ``signoff/marfold.limits.toml``.
@@ -349,3 +350,20 @@ named as in ``signoff/marfold.limits.toml``.
        slower).
      - The clean clone's ``.ci/run`` of revision 305647c took 1494 s on 8
        cores.
+   * - 27
+     - ff_hot and ff_cold, VIN 5.5 V, the six start-ups of ``startup`` on the
+       extracted core: the largest device voltage was 5.510 and 5.503 V after
+       three attempts that slowed edges with about 140 pF of MIM capacitors.
+       Diodes at zero current, the pass gate after its pull-up opened, the
+       error amplifier's tail and the sense equaliser outputs were each left
+       without a driven path at some instant, and the next fast edge pushed
+       them a few millivolts past a rail.
+     - serious
+     - Every node has a driven path through the start-up: idle diodes are
+       grounded while their tails are cut, GATE has a 62 nA hold from OFF
+       until the blanking ends, OFFB fades over about 50 us, the equaliser
+       outputs stop on diode ceilings and IB_OTA has a floor. About 25 pF of
+       capacitors went (see ``doc/design_notes.rst``).
+     - Row ``startup_stress`` at every corner, with the rows the hold and the
+       floors could move (``phase_margin_light``, the limit rows,
+       ``thermal_hysteresis``).
