@@ -199,8 +199,8 @@ def main(argv=None):
         print(f"stress not measured: {error}", file=sys.stderr)
         return 1
     for name, (volts, device, pair, when) in results:
-        print(f"{name}: {volts:.3f} V across {device} ({pair}) at {when * 1e3:.4f} ms")
-    print(f"stress_v = {max(volts for _, (volts, *_) in results):.3f}")
+        print(f"{name}: {volts:.4f} V across {device} ({pair}) at {when * 1e3:.4f} ms")
+    print(f"stress_v = {max(volts for _, (volts, *_) in results):.4f}")
     return 0
 
 

@@ -66,7 +66,7 @@ def test_main_prints_the_largest_of_all_runs(tmp_path, capsys, larger_first):
     write_binary(tmp_path / names[1], "Transient Analysis", waveforms(output=-4.0 * np.sin(np.pi * TIME / 1e-3)))
     assert stress.main([str(tmp_path), "--expect", "2"]) == 0
     lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("stress_v")]
-    assert lines == ["stress_v = 9.000"]
+    assert lines == ["stress_v = 9.0000"]
 
 
 def test_missing_node_fails(tmp_path):
