@@ -609,16 +609,18 @@ Fourth attempt: a driven path for every node (extracted core)
    other idle lines, drv2, db and o2 in the thermal comparator, VLOW, EQG). A
    few (runpull, OFF, hotb) were not tried without.
 
-   On revision ff77ac9 (extracted core) ``startup`` gives 5.500 V at ff_hot
+   On revision ff77ac9 (extracted core) ``startup`` printed 5.500 V at ff_hot
    and ff_cold, with largest pairs of 5.5003 and 5.5004 V, against 5.510 and
-   5.503 V before. The rows the changes could move all hold at every corner:
+   5.503 V before. The checker now prints four decimals (see Testbenches), and
+   with the lag network's changes merged the full sign-off run of revision
+   eca754e gives 5.5004 V at ff_cold and 5.5002 V at ff_hot (extracted core),
+   so the row stays open by a few tenths of a millivolt. The rows the changes could move all hold at every corner:
    ``phase_margin_light`` 47.375 degrees at ff_cold, ``limit_loop_stability``
    48.75 degrees at ff_cold, ``thermal_hysteresis`` 21.47 C at ff, and the
    quiescent current 114.63 uA at tt (113.25 uA in the sign-off run of
    31adfdd). What is left is FOLDG about 0.4 mV above VIN as the
    blanking ends, lifted by LIMIT2 through the fold output's pull-down, and a
-   few pairs near 0.3 mV. The row is met by less than half a millivolt, so a
-   change to the core's tracks near FOLDG, OFFB or SRC can bring it back.
+   few pairs near 0.3 mV.
 
 Testbenches
 -----------
@@ -655,6 +657,18 @@ Dropout steps not yet settled (extracted core), open
    333.7 (tt), 432.3 (ss_hot), 303.6 (ff_cold) and 359.3 mV (ff_hot),
    against 278.0 mV from the steps at ff_cold. These copies ran outside the
    repository on revision 25e818d. ``signoff/pending`` keeps the item open.
+
+   Two more tries, in copies of the testbench outside the repository on
+   revision eca754e, did not settle it either. Steps held 1 ms read 281.0 mV
+   at ff_cold, and held 10 ms from 2.10 V they read 302.2 mV, so the drift
+   lasts several milliseconds. A testbench that found the point with 1 ms
+   steps and then stepped down from 45 mV above it in 10 ms steps read
+   295.9 mV there, so the reading still depends on the path VIN took to the
+   point. At ss_cold the same testbench read 386.8 mV, with the lockout
+   asserting before VOUT was 2% low (1 ms steps 384.4 mV, 10 ms steps
+   389.4 mV). The node that moves this slowly has not been found. The
+   soft-start's FB clamp, which pulls SS against its weak tie as VOUT falls,
+   is one candidate that no run has checked.
 
 Load current sources pulling VOUT below ground
    An ideal current sink on VOUT draws its current from the substrate diodes
@@ -765,6 +779,11 @@ Stress checker refused the n+ poly resistor
    res_generic_po has two, so ``startup`` printed no stress figure once the
    threshold tap used it. The checker's table now gives res_generic_po two
    terminals, ahead of the other resistors.
+
+Stress figure rounded under the rating
+   The stress checker printed three decimals, so the fourth attempt's largest
+   pair of 5.5004 V read as 5.500 V and met the row. It now prints four, and
+   the row stays open with that figure.
 
 Lockout thresholds that moved with the ramp rate
    On the whole part with VIN ramped at 0.2 V/ms, the lockout released at

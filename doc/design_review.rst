@@ -7,8 +7,9 @@ of the plan and the specification added cases 10 to 12, and a review of the
 first transistor-level design added cases 13 to 19. A review of the limiter at
 its fault edges on the extracted core added cases 20 to 23, and a review of
 the redesigned limiter (revision c8c6f53) added cases 24 to 26, a check of the
-dropout testbench added case 27, and a review of the start-up stress after
-its third attempt added case 28. Each case below held
+dropout testbench added case 27, a review of the start-up stress after its
+third attempt case 28, and a check of the lockout and the crossings case 29.
+Each case below held
 for the plan as written. The table gives the failing case, its severity, the
 fix taken into the design and the testbench or run that covers it. Rows are
 named as in ``signoff/marfold.limits.toml``.
@@ -385,3 +386,17 @@ named as in ``signoff/marfold.limits.toml``.
      - Row ``startup_stress`` at every corner, with the rows the hold and the
        floors could move (``phase_margin_light``, the limit rows,
        ``thermal_hysteresis``).
+   * - 29
+     - The UVLO's thresholds had no testbench, so nothing showed that the
+       part runs from 3.0 V at every corner, and the thermal hysteresis read
+       18.96 C at ff transistors with high resistors and capacitors in a
+       crossing run made before the limiter's redesign.
+     - moderate
+     - ``uvlo`` ramps the bias block's supply at 0.4 V/s and reads both
+       thresholds, and ``uvlo_fall`` takes the whole part from the corner
+       supply down through the falling threshold into 36 Ohm. The
+       crossings were rerun on the present design.
+     - Rows ``uvlo_rising`` (at most 2.9 V), ``uvlo_hysteresis`` (at least
+       50 mV) and ``uvlo_falling_vout`` (at most 1.854 V), every corner and
+       every crossing, and ``thermal_hysteresis`` in ``make crossings``
+       (``doc/crossings.rst``).
