@@ -670,6 +670,16 @@ Dropout steps not yet settled (extracted core), open
    soft-start's FB clamp, which pulls SS against its weak tie as VOUT falls,
    is one candidate that no run has checked.
 
+Dropout steps refused at the crossings
+   At the crossings with VIN 5.5 V the supply fell from 5.5 to 2.4 V within
+   1 ms, and VOUT was still recovering when the first 400 us step ended, so
+   ``dropout`` refused its figure. Where the lockout asserted, the step in
+   which VOUT collapsed counted as unsettled too. The supply now rests 2 ms
+   at 2.4 V before the steps, and only steps above the threshold must
+   settle. The crossings then read 305.3 to 409.7 mV (``make crossings``,
+   extracted core) and the sign-off corners 279.2 to 435.9 mV, within 2 mV of
+   the same testbench without the rest where it gave a figure.
+
 Load current sources pulling VOUT below ground
    An ideal current sink on VOUT draws its current from the substrate diodes
    while the regulator is off, and VOUT sat at -1.74 V, so the soft-start never
