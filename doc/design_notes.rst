@@ -677,8 +677,8 @@ Dropout steps refused at the crossings
    which VOUT collapsed counted as unsettled too. The supply now rests 2 ms
    at 2.4 V before the steps, and only steps above the threshold must
    settle. The crossings then read 305.3 to 409.7 mV (``make crossings``,
-   extracted core) and the sign-off corners 279.2 to 435.9 mV, within 2 mV of
-   the same testbench without the rest where it gave a figure.
+   extracted core) and the sign-off corners 279.2 to 435.9 mV (revision
+   710b22a, extracted core).
 
 Load current sources pulling VOUT below ground
    An ideal current sink on VOUT draws its current from the substrate diodes
