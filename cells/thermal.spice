@@ -39,10 +39,11 @@ xlb db da VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=1
 xcdb db VIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * second stage
-* Its PMOS copies the load's W/L and its sink is half the tail, so it switches where db meets
-* da and the decision does not move with VIN. At the load's W 8, L 8 its channel, forming as
-* the bias arrived, drew o2 1.2 mV below ground (ff_cold). W 4, L 4 has a quarter of the gate.
-* W 2, L 2 cut the hysteresis to 19.1 C at tt.
+* Its PMOS has the load's W/L and its sink is half the tail, so it switches near where db
+* meets da. At the load's W 8, L 8 its channel, forming as the bias arrived, drew o2 1.2 mV
+* below ground (ff_cold). W 4, L 4 has a quarter of the gate, but the shorter channel lets
+* the decision move with VIN, and the hysteresis at ff and VIN 5.5 V is 0.6 C lower than
+* with W 8, L 8. W 2, L 2 cut the hysteresis to 19.1 C at tt.
 xp2 o2 db VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2 o2 IB_TH GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * xn2 forms its channel as IB_TH comes up, and the share drawn from o2 lifted it above VIN
