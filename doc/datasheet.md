@@ -4,7 +4,7 @@
 
 marfold is a low-dropout regulator that makes 1.8 V at up to 50 mA from a 3.0 to 5.5 V rail. Its pass device is a 4 mm g5v0d10v5 PMOS, driven as a current mirror of a gate driver that can pull its gate close to ground, so the dropout stays below 600 mV at 50 mA. A two-mirror foldback limiter caps the output near 100 mA and folds a hard short back to about 10 mA, while the fold line stays above the 36 Ohm load line, so the regulator restarts into its full load by itself. A linear soft-start, an undervoltage lockout and a thermal shutdown with hysteresis complete the part. A power-limit variant, `marfold_plim`, is described at the end.
 
-Unless stated otherwise, every figure below comes from the sign-off run, `signoff run signoff/marfold.toml` through `.ci/run` on a clean clone of revision 31adfdd (the circuits and testbenches of this revision, from which later revisions differ in comments and documents only), with the drawn core (error amplifier, driver, limiter and sense devices) taken from its extracted layout (capacitance only) and the other blocks from their schematics. This is called "extracted" in the tables. Figures marked "model" come from the Python model in `marfold_model/` (the `model` bench), which takes its parameters from block runs of the same netlists. Noise is an estimate from `.noise`, because ngspice's devices are silent in transient.
+Unless stated otherwise, every figure below comes from the sign-off run, `signoff run signoff/marfold.toml` through `.ci/run` on a clean clone of revision fe6cf75 (the circuits and testbenches of this revision, from which later revisions differ in comments and documents only), with the drawn core (error amplifier, driver, limiter and sense devices) taken from its extracted layout (capacitance only) and the other blocks from their schematics. This is called "extracted" in the tables. Figures marked "model" come from the Python model in `marfold_model/` (the `model` bench), which takes its parameters from block runs of the same netlists. Noise is an estimate from `.noise`, because ngspice's devices are silent in transient.
 
 ```
  VIN ─┬─────────┬────────────┬──────────────┬────────────────────────┐
@@ -37,7 +37,7 @@ Unless stated otherwise, every figure below comes from the sign-off run, `signof
 | Voltage across any device terminal pair | 5.5 V (g5v0d10v5 devices used at the specification's rating) |
 | Junction temperature, operating | -40 to 125 C; the thermal shutdown acts above this range |
 
-The start-up testbench measures the largest voltage across any two terminals of any device while VIN ramps and EN steps. It reaches 5.503 to 5.510 V at the fast corners with VIN at 5.5 V (extracted), 3 to 10 mV above the rating, which stays an open item of the sign-off.
+The start-up testbench measures the largest voltage across any two terminals of any device while VIN ramps and EN steps. It reaches 5.5002 to 5.5004 V at the fast corners with VIN at 5.5 V (extracted), 0.2 to 0.4 mV above the rating, which stays an open item of the sign-off.
 
 ## Recommended operating conditions
 
@@ -57,37 +57,40 @@ VIN from 3.0 to 5.5 V, load 0.1 to 50 mA, -40 to 125 C, over the five corners tt
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output voltage | over VIN, load and corners | 1.7985 | 1.7988 to 1.8001 | 1.8012 | V | extracted, `regulation` |
-| Output voltage, mismatch | tt, 30 samples, mean -/+ 3 sigma | 1.7497 | | 1.8427 | V | extracted, `regulation` |
-| Quiescent current | VIN 5 V, no load, tt | | 113.2 | | uA | extracted, `quiescent` |
-| Dropout | 50 mA, VOUT down 2%, VIN swept at 1.6 V/ms | | 507.3 | 583.2 | mV | extracted, `dropout` (ss_cold) |
-| Phase margin | 0.1 to 50 mA, ESR 20 mOhm and 0.5 Ohm | 50.0 | 53.7 | | deg | extracted, `loop` (ff_cold) |
-| Phase margin, no load and 10 uA | ESR 20 mOhm and 0.5 Ohm | 47.6 | 56.8 | | deg | extracted, `loop_light` (ff_cold) |
-| Undershoot | 1 to 50 mA in 1 us | | 18.6 | 26.2 | mV | extracted, `load_step` (ss_hot) |
-| PSR | 1 kHz, 10 mA | 51.5 | 61.1 | | dB | extracted, `psr` (ff_hot) |
-| Current-limit onset | VOUT down 5%, VIN 3.0, 4.0, 5.5 V | 85.1 | 89.9 to 94.0 | 102.5 | mA | extracted, `limit` (ss_hot, ff_cold) |
+| Output voltage | over VIN, load and corners | 1.7981 | 1.7987 to 1.8002 | 1.8019 | V | extracted, `regulation` |
+| Output voltage, mismatch | tt, 30 samples, mean -/+ 3 sigma | 1.7533 | | 1.8424 | V | extracted, `regulation` |
+| Quiescent current | VIN 5 V, no load, tt | | 114.6 | | uA | extracted, `quiescent` |
+| Dropout | 50 mA, VOUT down 2%, 5 mV steps of VIN held 400 us | | 335.9 | 435.9 | mV | extracted, `dropout` (ss_hot) |
+| Phase margin | 0.1 to 50 mA, ESR 20 mOhm and 0.5 Ohm | 58.4 | 62.8 | | deg | extracted, `loop` (ff_cold) |
+| Phase margin, no load and 10 uA | ESR 20 mOhm and 0.5 Ohm | 51.2 | 60.4 | | deg | extracted, `loop_light` (ff_cold) |
+| Undershoot | 1 to 50 mA in 1 us | | 15.7 | 22.5 | mV | extracted, `load_step` (ss_hot) |
+| PSR | 1 kHz, 10 mA | 50.1 | 59.9 | | dB | extracted, `psr` (ff_hot) |
+| Current-limit onset | VOUT down 5%, VIN 3.0, 4.0, 5.5 V | 85.1 | 89.8 to 94.1 | 102.6 | mA | extracted, `limit` (ss_hot, ff_cold) |
 | Current-limit onset shift | IBIAS 1.6 and 2.4 uA against 2.0 uA, tt | | 0.24 | | % | extracted, `ibias` |
-| Current-limit onset, mismatch | tt, 30 samples, mean -/+ 3 sigma | 81.4 | | 103.2 | mA | extracted, `limit` |
-| Current-limit onset, mismatch | ss_hot and ff_cold, 30 samples, mean -/+ 3 sigma | 78.3 | | 113.9 | mA | extracted, `limit` (ss_hot, ff_cold) |
-| Current-limit onset, model | VIN 3.0 and 5.5 V | 84.2 | 88.9 to 93.8 | 102.3 | mA | model, `model` |
+| Current-limit onset, mismatch | tt, 30 samples, mean -/+ 3 sigma | 79.3 | | 103.5 | mA | extracted, `limit` |
+| Current-limit onset, mismatch | ss_hot and ff_cold, 30 samples, mean -/+ 3 sigma | 76.5 | | 114.1 | mA | extracted, `limit` (ss_hot, ff_cold) |
+| Current-limit onset, model | VIN 3.0 and 5.5 V | 84.3 | 88.9 to 93.8 | 102.3 | mA | model, `model` |
 | Model against transistors | onset, larger of VIN 3.0 and 5.5 V | | 1.1 | 2.1 | % | model, `model` |
-| Short-circuit current | VOUT 0 V, VIN 5.5 V | 9.59 | 10.47 | 10.98 | mA | extracted, `foldback` |
-| Short-circuit current, mismatch | ss_hot and ff_cold, 30 samples, mean -/+ 3 sigma | 3.55 | | 19.16 | mA | extracted, `foldback` (ff_cold) |
+| Short-circuit current | VOUT 0 V, VIN 5.5 V | 9.53 | 10.41 | 10.97 | mA | extracted, `foldback` |
+| Short-circuit current, mismatch | ss_hot and ff_cold, 30 samples, mean -/+ 3 sigma | 4.41 | | 15.29 | mA | extracted, `foldback` (ff_cold) |
 | Fold line above 36 Ohm load line | VIN 3.0 and 5.5 V | 9.37 | 9.70 | | mA | extracted, `foldback` (ss_hot) |
-| Fall of the limit line, VOUT 1.74 to 1.5 V | VIN 3.0 and 5.5 V | | 0.38 | 0.44 | % | extracted, `foldback` (ss_hot) |
-| Fold line above load line, mismatch | ss_hot and ff_cold, mean less 3 sigma | 4.20 | | | mA | extracted, `foldback` (ff_cold) |
-| VIN current at a start into a short | largest from EN, 10 mOhm on VOUT | | 100.9 | 102.4 | mA | extracted, `start_short` (ff_hot) |
-| Output current after a start into a short | 4.2 to 4.5 ms after EN | 9.35 | | 10.92 | mA | extracted, `start_short` |
-| Time above 150 mA after a short while running | 50 mA into 36 Ohm, 10 mOhm with a 100 ns edge | | 0.69 | 0.69 | us | extracted, `short_fast` (tt) |
-| Peak VIN current at that short | same | 157 | 414 to 651 | 1108 | mA | extracted, `short_fast` (ss_hot, ff_cold) |
-| VOUT after a short is removed | 36 Ohm | 1.7988 | 1.7990 | | V | extracted, `short` |
-| Start-up overshoot | VIN ramps, EN step, no load and 36 Ohm | | 1.8042 | 1.8082 | V | extracted, `startup` (ff_hot) |
-| Limit-loop phase margin | onset and short, both ESR ends | 53.3 | 73.1 | | deg | extracted, `limit_loop` (ff_cold) |
-| Thermal trip | DC temperature sweep | 153.8 | 157.6 | 160.2 | C | extracted, `thermal` |
-| Thermal hysteresis | | 21.2 | 22.3 | | C | extracted, `thermal` (ff) |
-| Output noise, estimate | 10 Hz to 100 kHz, 1 and 50 mA, tt | | 70.6 to 73.0 | | uV rms | model, `model` |
+| Fall of the limit line, VOUT 1.74 to 1.5 V | VIN 3.0 and 5.5 V | | 0.36 | 0.43 | % | extracted, `foldback` (ss_hot) |
+| Fold line above load line, mismatch | ss_hot and ff_cold, mean less 3 sigma | 4.50 | | | mA | extracted, `foldback` (ff_cold) |
+| VIN current at a start into a short | largest from EN, 10 mOhm on VOUT | | 96.7 | 105.9 | mA | extracted, `start_short` (ff_hot) |
+| Output current after a start into a short | 4.2 to 4.5 ms after EN | 9.36 | | 10.91 | mA | extracted, `start_short` |
+| Time above 150 mA after a short while running | 50 mA into 36 Ohm, 10 mOhm with a 100 ns edge | | 0.48 | 0.55 | us | extracted, `short_fast` (ss_cold) |
+| Peak VIN current at that short | same | 218 | 629 to 928 | 1548 | mA | extracted, `short_fast` (ss_hot, ff_cold) |
+| VOUT after a short is removed | 36 Ohm | 1.7989 | 1.7990 | | V | extracted, `short` |
+| Start-up overshoot | VIN ramps, EN step, no load and 36 Ohm | | 1.8037 | 1.8092 | V | extracted, `startup` (ff_hot) |
+| Limit-loop phase margin | onset and short, both ESR ends | 49.3 | 69.8 | | deg | extracted, `limit_loop` (ff_cold) |
+| Thermal trip | DC temperature sweep | 152.1 | 156.0 | 160.0 | C | extracted, `thermal` |
+| Thermal hysteresis | | 19.3 | 20.7 | | C | extracted, `thermal` (ff) |
+| Output noise, estimate | 10 Hz to 100 kHz, 1 and 50 mA, tt | | 70.9 to 73.9 | | uV rms | model, `model` |
+| UVLO rising threshold | bias block, VIN ramped at 0.4 V/s | 2.226 | 2.308 | 2.389 | V | schematic, `uvlo` |
+| UVLO hysteresis | same | 221 | 231 | 239 | mV | schematic, `uvlo` |
+| Highest VOUT while VIN falls through the UVLO | 36 Ohm, 0.2 V/ms below 3.3 V | | 1.7990 | 1.7991 | V | extracted, `uvlo_fall` |
 
-The UVLO thresholds have no testbench of their own yet, and dropout is read from a VIN sweep at 1.6 V/ms (see `signoff/pending`).
+Dropout is read on steps of VIN that are not yet settled near the 2% point, so longer steps and DC sweeps read up to about 25 mV more (ff_cold), and at ss_cold the UVLO asserts close to the 2% point (see `signoff/pending`). The thermal hysteresis at ff is below the 20 C of its stretch row, also open.
 
 ## Typical curves
 
@@ -145,25 +148,25 @@ and the transistors' `foldback` bench reads 9.59 to 10.98 mA over the corners. T
 
 While the fold is blanked at a start, and whenever VOUT is below about one NMOS threshold (0.5 to 0.95 V over the corners, the VLOW signal), the bottom of the tap's lower leg is shorted, V_TH falls to 0.240 V and the cap to about 70 mA. A start into a short therefore stays near 70 mA until the fold takes over.
 
-The limit loop runs from GATE through a sense device, R_S and the cap comparator back to GATE. Each comparator integrates on its own MIM capacitor (2.45 pF on CAPG, 5 pF on FOLDG), which sets the loop's dominant pole, and drives ten pass units that source up to the driver's 0.6 mA ceiling into GATE. A replica clamp holds CAPG about one output VSG below VIN while the cap is idle, so the cap acts at once. With the regulation loop saturated, Tian's probe at the limiter output reads a crossover at 228 to 230 kHz with 87.7 to 87.9 degrees of phase margin at the onset and at 770 kHz with 73.1 degrees with VOUT shorted, at both ESR ends (extracted, `limit_loop`, tt). The least margin over the corners is 53.3 degrees (ff_cold, shorted).
+The limit loop runs from GATE through a sense device, R_S and the cap comparator back to GATE. Each comparator integrates on its own MIM capacitor (2.45 pF on CAPG, 5 pF on FOLDG), which sets the loop's dominant pole, and drives ten pass units that source up to the driver's 0.6 mA ceiling into GATE. A replica clamp holds CAPG about one output VSG below VIN while the cap is idle, so the cap acts at once. With the regulation loop saturated, Tian's probe at the limiter output reads a crossover at 223 to 226 kHz with 85.3 to 85.7 degrees of phase margin at the onset and at 769 kHz with 69.8 degrees with VOUT shorted, at both ESR ends (extracted, `limit_loop`, tt). The least margin over the corners is 49.3 degrees (ff_cold, shorted).
 
-Two fast paths catch a short while running. The comparators integrate about 0.5 uA, too slow for the current that a short draws before the loop acts (0.16 to 1.1 A), so an NMOS on S1 discharges CAPG and one on S2 discharges FOLDG, each through a switch that VLOW turns on. With VOUT low the fold holds S2 below 0.3 V and the cap holds S1 at 0.25 V, so neither device acts outside a short.
+Two fast paths catch a short while running. The comparators integrate about 0.5 uA, too slow for the current that a short draws before the loop acts (0.22 to 1.55 A), so an NMOS on S1 discharges CAPG and one on S2 discharges FOLDG, each through a switch that VLOW turns on. With VOUT low the fold holds S2 below 0.3 V and the cap holds S1 at 0.25 V, so neither device acts outside a short.
 
 ## Application notes
 
-**Output capacitor.** Use 1 uF with an ESR from 20 mOhm to 0.5 Ohm. The loop keeps at least 47.6 degrees of phase margin over that range from no load to 50 mA (extracted, `loop_light` at ff_cold). At 50 mA and tt, before the limiter's redesign, the loop crossed over at 608 kHz with 53.7 degrees at 20 mOhm, and at 1.84 MHz with 91.3 degrees at 0.5 Ohm (`make curves` at revision 179f11e, extracted). The model, built from fitted block transfers, gives a least margin of 55.7 degrees at tt (`model`, extracted). The worst case is 50 mA with 20 mOhm at the fast, cold corner. At the crossing of ff transistors with high resistors and capacitors, -40 C and VIN 5.5 V it fell to 43.3 degrees (`make crossings` at revision 846961c, extracted), which is listed as open.
+**Output capacitor.** Use 1 uF with an ESR from 20 mOhm to 0.5 Ohm. The loop keeps at least 51.2 degrees of phase margin over that range from no load to 50 mA (extracted, `loop_light` at ff_cold). At 50 mA and tt, before the limiter's redesign, the loop crossed over at 608 kHz with 53.7 degrees at 20 mOhm, and at 1.84 MHz with 91.3 degrees at 0.5 Ohm (`make curves` at revision 179f11e, extracted). The model, built from fitted block transfers, gives a least margin of 55.7 degrees at tt (`model`, extracted). The worst case is 50 mA with 20 mOhm at the fast, cold corner. At the crossing of ff transistors with high resistors and capacitors, -40 C and VIN 5.5 V it is 49.1 degrees (`make crossings` at revision eca754e, extracted).
 
-**Minimum load.** None is needed. The feedback divider draws 33 uA and is the regulator's own minimum load, so VOUT holds at 1.8037 V with no external load after 30 ms at ff_hot (extracted, `noload`).
+**Minimum load.** None is needed. The feedback divider draws 33 uA and is the regulator's own minimum load, so VOUT holds at 1.8067 V with no external load after 30 ms at ff_hot (extracted, `noload`).
 
 **Starting into a constant-current load.** The fold line would hold a load that draws its full current at any VOUT at the short-circuit end, so the second mirror is blanked from EN until the soft-start ends (at most 4 ms after EN rises). During the start only the cap limits, lowered to about 70 mA, and a constant-current load starts as long as it stays below that. A 50 mA load that keeps its current down to 50 mV reaches 1.7987 V or more 3 ms after EN at every corner and at VIN 3.0 and 5.5 V (extracted, `start_load`). The table of the largest load that still starts (`make start-limit`) was made with the full cap before the limiter's redesign and has not been repeated, so it is left out here.
 
-**Starting into a short.** A start into a hard short (10 mOhm on the pin before EN rises) is held at the lowered cap until the blanking ends, 2.2 to 3.3 ms after EN, and then folds back. The VIN current never exceeds 102.4 mA over the start, at the corner supply and at VIN 3.0 and 5.5 V, and never reaches 150 mA (extracted, `start_short`, worst at ff_hot). After the blanking the output carries 9.35 to 10.92 mA. No testbench models self-heating.
+**Starting into a short.** A start into a hard short (10 mOhm on the pin before EN rises) is held at the lowered cap until the blanking ends, 2.2 to 3.3 ms after EN, and then folds back. The VIN current never exceeds 105.9 mA over the start, at the corner supply and at VIN 3.0 and 5.5 V, and never reaches 150 mA (extracted, `start_short`, worst at ff_hot). After the blanking the output carries 9.36 to 10.91 mA. No testbench models self-heating.
 
-**Short while running.** From 50 mA into 36 Ohm, a 10 mOhm short with a 100 ns edge drops VOUT within about 100 ns, and its fall pulls GATE down through the pass device's C_gd. The VIN current peaks at 0.16 to 1.1 A and stays above 150 mA for at most 0.69 us (extracted, `short_fast`, tt), then folds to about 10 mA. The `short` bench, with 1 us edges, prints the same figures for its short before it checks the restart.
+**Short while running.** From 50 mA into 36 Ohm, a 10 mOhm short with a 100 ns edge drops VOUT within about 100 ns, and its fall pulls GATE down through the pass device's C_gd. The VIN current peaks at 0.22 to 1.55 A and stays above 150 mA for at most 0.55 us (extracted, `short_fast`, ss_cold), then folds to about 10 mA. The `short` bench, with 1 us edges, prints the same figures for its short before it checks the restart.
 
-**Thermal shutdown.** A pnp_05v5 sensor trips the off signal between 154 and 160 C and releases 21.2 C lower at the least (extracted, `thermal`, ff), above the 20 C of the stretch row. The release lies above 125 C (132.6 C at the least), so a part that tripped restarts anywhere in the operating range. The restart from the tripped state at 125 C reaches 1.7988 V into 36 Ohm (extracted, `thermal`). The sensor's bias depends on EN alone, so a trip never removes the sensor's own current.
+**Thermal shutdown.** A pnp_05v5 sensor trips the off signal between 152 and 160 C and releases 19.3 C lower at the least (extracted, `thermal`, ff), below the 20 C of the stretch row, which is an open item. The release lies above 125 C (132.7 C at the least), so a part that tripped restarts anywhere in the operating range. The restart from the tripped state at 125 C reaches 1.7989 V into 36 Ohm (extracted, `thermal`). The sensor's bias depends on EN alone, so a trip never removes the sensor's own current.
 
-**Start-up sequence.** EN above 1.1 V and VIN above the UVLO release the one off signal. The bias comes up, the driver's ceiling source turns on and the soft-start ramps the error amplifier's reference from 0 to VREF with a small current into a MIM capacitor, so VOUT rises in regulation rather than on the fold line. At the end of the ramp SS is tied to VREF. EN low, the UVLO or a thermal trip turn the driver off, pull GATE to VIN and discharge the soft-start, so every restart repeats the ramp. The UVLO thresholds are not measured by a testbench of their own; the `vin_ramp` crossing run (10 ms VIN ramp at ss_cold, `make crossings` at revision 846961c on the limiter before its redesign, extracted) shows VOUT staying below 1.854 V while VIN rises with EN tied to it.
+**Start-up sequence.** EN above 1.1 V and VIN above the UVLO release the one off signal. The bias comes up, the driver's ceiling source turns on and the soft-start ramps the error amplifier's reference from 0 to VREF with a small current into a MIM capacitor, so VOUT rises in regulation rather than on the fold line. At the end of the ramp SS is tied to VREF. EN low, the UVLO or a thermal trip turn the driver off, pull GATE to VIN and discharge the soft-start, so every restart repeats the ramp. The UVLO releases at 2.23 to 2.39 V and asserts again 221 to 239 mV lower (`uvlo`, the bias block on a 0.4 V/s ramp, schematic), so the part runs from 3.0 V at every corner. While VIN falls through the lockout into 36 Ohm, VOUT stays at or below its regulated value (1.7991 V at the most, extracted, `uvlo_fall`). The rising edge is checked at the crossings too (`doc/crossings.rst`).
 
 ## Power-limit variant
 
@@ -181,8 +184,8 @@ With I_0 = 1 uA, R_P of 8.5 35 kOhm units (297.5 kOhm) and R_D = 3.3 MOhm, the l
 |---|---|---|---|---|---|
 | Limit at VIN 5.5 V (mA), `plim_limit` | 62.3 | 67.8 | 63.3 | 56.3 | 52.8 |
 | Largest pass dissipation at the limit (mW), `plim_limit` | 236.0 | 256.9 | 239.8 | 213.2 | 200.0 |
-| VOUT after a short, 36 Ohm (V), `plim_short` | 1.7990 | 1.7991 | 1.7990 | 1.7989 | 1.7985 |
-| Least limit-loop phase margin (deg), `plim_loop` | 74.5 | 68.6 | 83.8 | 62.9 | 86.0 |
+| VOUT after a short, 36 Ohm (V), `plim_short` | 1.7990 | 1.7991 | 1.7991 | 1.7989 | 1.7986 |
+| Least limit-loop phase margin (deg), `plim_loop` | 73.8 | 68.6 | 82.8 | 63.9 | 85.3 |
 
 Because the line starts below the 100 mA cap, POWER sets the variant's limit at every VIN once the start is done, 70.9 (ff_hot) to 76.4 mA (ff_cold) at VIN 3.0 V (schematic, `plim_limit` in the sign-off run).
 
