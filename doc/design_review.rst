@@ -385,7 +385,9 @@ named as in ``signoff/marfold.limits.toml``.
        capacitors went (see ``doc/design_notes.rst``).
      - Row ``startup_stress`` at every corner, with the rows the hold and the
        floors could move (``phase_margin_light``, the limit rows,
-       ``thermal_hysteresis``).
+       ``thermal_hysteresis``). The row is still open by 0.4 mV (5.5004 V at
+       ff_cold, sign-off run of revision fe6cf75) and stands in
+       ``signoff/pending``.
    * - 29
      - The UVLO's thresholds had no testbench, so nothing showed that the
        part runs from 3.0 V at every corner, and the thermal hysteresis read
