@@ -123,7 +123,7 @@ While working on one testbench, run it at one corner with `signoff sim signoff/m
 
 ## Drawn core
 
-`layout/ldo_core.tcl` places every device as a kit generator cell with its own guard ring, in three rows. Gates go up and sources and drains down to bar zones, each net leaves on an m1 escape to an m2 track in a channel above its row, and nets that span rows and the ports run on m1 trunks at the left, where the ports are labelled. Metal 3 and 4 carry the MIM capacitors, which sit over the rows except the OTA's. The sense devices are pass units (W 4, L 0.5) interleaved 1-2-2-1 between dummies, and the equaliser's common-gate devices sit in one orientation about their reference diode. The OTA's pair is P-N-N-P and its loads common-centroid with dummies, and the limiter's pairs are A-B-B-A in wells tied to their tails. R_S and R_F are 30 of 40 identical units in one array, interleaved in a pattern mirrored about its middle, with the other ten and both ends as dummies. The core is 740 by 213 um, about half of it the 157 pF lag capacitor.
+`layout/ldo_core.tcl` places every device as a kit generator cell with its own guard ring, in three rows. Gates go up and sources and drains down to bar zones, each net leaves on an m1 escape to an m2 track in a channel above its row, and nets that span rows and the ports run on m1 trunks at the left, where the ports are labelled. Metal 3 and 4 carry the MIM capacitors, which sit over the rows except the OTA's. The sense devices are pass units (W 4, L 0.5) interleaved 1-2-2-1 between dummies, and the equaliser's common-gate devices sit in one orientation about their reference diode. The OTA's pair is P-N-N-P and its loads common-centroid with dummies, and the limiter's pairs are A-B-B-A in wells tied to their tails. R_S and R_F are 30 of 40 identical units in one array, interleaved in a pattern mirrored about its middle, with the other ten and both ends as dummies. The core is 740 by 213 um as drawn by `make layout`, about half of it the 157 pF lag capacitor.
 
 ![ldo_core layout, layers below metal 3](doc/ldo_core_layout.png)
 

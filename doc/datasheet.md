@@ -166,7 +166,7 @@ Two fast paths catch a short while running. The comparators integrate about 0.5 
 
 **Thermal shutdown.** A pnp_05v5 sensor trips the off signal between 152 and 160 C and releases 19.3 C lower at the least (extracted, `thermal`, ff), below the 20 C of the stretch row, which is an open item. The release lies above 125 C (132.7 C at the least), so a part that tripped restarts anywhere in the operating range. The restart from the tripped state at 125 C reaches 1.7989 V into 36 Ohm (extracted, `thermal`). The sensor's bias depends on EN alone, so a trip never removes the sensor's own current.
 
-**Start-up sequence.** EN above 1.1 V and VIN above the UVLO release the one off signal. The bias comes up, the driver's ceiling source turns on and the soft-start ramps the error amplifier's reference from 0 to VREF with a small current into a MIM capacitor, so VOUT rises in regulation rather than on the fold line. At the end of the ramp SS is tied to VREF. EN low, the UVLO or a thermal trip turn the driver off, pull GATE to VIN and discharge the soft-start, so every restart repeats the ramp. The off pull-up on GATE fades over about 50 us as the part is enabled, and a 62 nA source holds GATE at VIN from then until the fold blanking ends, so the gate is never left floating while the error amplifier takes over. The UVLO releases at 2.23 to 2.39 V and asserts again 221 to 239 mV lower (`uvlo`, the bias block on a 0.4 V/s ramp, schematic), so the part runs from 3.0 V at every corner. While VIN falls through the lockout into 36 Ohm, VOUT stays at or below its regulated value (1.7991 V at the most, extracted, `uvlo_fall`). The rising edge is checked at the crossings too (`doc/crossings.rst`).
+**Start-up sequence.** EN above 1.1 V and VIN above the UVLO release the one off signal. The bias comes up, the driver's ceiling source turns on and the soft-start ramps the error amplifier's reference from 0 to VREF with a small current into a MIM capacitor, so VOUT rises in regulation rather than on the fold line. At the end of the ramp SS is tied to VREF. EN low, the UVLO or a thermal trip turn the driver off, pull GATE to VIN and discharge the soft-start, so every restart repeats the ramp. The off pull-up on GATE fades over about 50 us as the part is enabled, and a 62 nA source holds GATE at VIN from the off state until the fold blanking ends, so the gate is never left floating while the error amplifier takes over. The UVLO releases at 2.23 to 2.39 V and asserts again 221 to 239 mV lower (`uvlo`, the bias block on a 0.4 V/s ramp, schematic), so the part runs from 3.0 V at every corner. While VIN falls through the lockout into 36 Ohm, VOUT stays at or below its regulated value (1.7991 V at the most, extracted, `uvlo_fall`). The rising edge is checked at the crossings too (`doc/crossings.rst`).
 
 ## Power-limit variant
 
