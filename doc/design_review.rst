@@ -402,3 +402,9 @@ named as in ``signoff/marfold.limits.toml``.
        50 mV) and ``uvlo_falling_vout`` (at most 1.854 V), every corner and
        every crossing, and ``thermal_hysteresis`` in ``make crossings``
        (``doc/crossings.rst``).
+   * - 30
+     - ff at VIN 3.0 V and ss_lowrc_cold, which ``short_fast`` does not
+       run: a short while running stays above 150 mA past 0.55 us.
+     - moderate
+     - Documents state that time at the corner supply and VIN 5.5 V.
+     - ``crossings-short-fast`` in ``signoff/pending``.

@@ -1,6 +1,6 @@
 # marfold
 
-marfold is a 1.8 V, 50 mA low-dropout regulator for the sky130 process, fed from a 3.3 V or 5 V system rail (3.0 to 5.5 V). The pass device is a 4 mm g5v0d10v5 PMOS driven as a current mirror of its gate driver, so the driver can pull the pass gate close to ground in dropout. Its current limit is a two-mirror foldback limiter. The first sense mirror caps the output current where the sensed voltage across a res_high_po resistor reaches V_TH, a tap of the 1.2 V reference. The tap's lower leg is n+ poly, which moves with the process corner and temperature further than res_high_po does, so V_TH rises where the sense resistor does and the onset stays between 85 and 103 mA over the corners. The second mirror lowers that cap as VOUT falls, so a hard short folds back to about 10 mA and the regulator restarts into its full 36 Ohm load by itself. The sense drains are held at VOUT by an equaliser down to a short, so the sense ratio holds at any VOUT. The second mirror is blanked from each start until the soft-start ends, or at most 4 ms after EN rises while the output is held low, so marfold also starts into a load that draws its full current at any VOUT. While it is blanked, and whenever VOUT is below about one NMOS threshold, the cap is lowered to about 70 mA, so a start into a short stays near the cap. A short while running is caught within a microsecond by fast paths that do not integrate. A linear soft-start, an undervoltage lockout and a thermal shutdown with hysteresis complete it. Every block is a hand-written transistor-level SPICE subcircuit on the kit's devices. The core (error amplifier, driver, limiter and sense devices) is drawn by a Magic script from the kit's device generators, and every sign-off row runs on its extraction.
+marfold is a 1.8 V, 50 mA low-dropout regulator for the sky130 process, fed from a 3.3 V or 5 V system rail (3.0 to 5.5 V). The pass device is a 4 mm g5v0d10v5 PMOS driven as a current mirror of its gate driver, so the driver can pull the pass gate close to ground in dropout. Its current limit is a two-mirror foldback limiter. The first sense mirror caps the output current where the sensed voltage across a res_high_po resistor reaches V_TH, a tap of the 1.2 V reference. The tap's lower leg is n+ poly, which moves with the process corner and temperature further than res_high_po does, so V_TH rises where the sense resistor does and the onset stays between 85 and 103 mA over the corners. The second mirror lowers that cap as VOUT falls, so a hard short folds back to about 10 mA and the regulator restarts into its full 36 Ohm load by itself. The sense drains are held at VOUT by an equaliser down to a short, so the sense ratio holds at any VOUT. The second mirror is blanked from each start until the soft-start ends, or at most 4 ms after EN rises while the output is held low, so marfold also starts into a load that draws its full current at any VOUT. While it is blanked, and whenever VOUT is below about one NMOS threshold, the cap is lowered to about 70 mA, so a start into a short stays near the cap. A short while running is caught within a microsecond at the five corners by fast paths that do not integrate. A linear soft-start, an undervoltage lockout and a thermal shutdown with hysteresis complete it. Every block is a hand-written transistor-level SPICE subcircuit on the kit's devices. The core (error amplifier, driver, limiter and sense devices) is drawn by a Magic script from the kit's device generators, and every sign-off row runs on its extraction.
 
 ```
  VIN ─┬─────────┬────────────┬──────────────┬────────────────────────┐
@@ -142,7 +142,7 @@ While working on one testbench, run it at one corner with `signoff sim signoff/m
 
 - The feedback divider draws 33 uA and is the regulator's minimum load, so VOUT holds with no external load (1.8067 V after 30 ms at ff_hot, sign-off run, extracted core). It is counted in the quiescent current.
 - A start into a hard short is held at about 70 mA until the fold blanking ends (at most 3.3 ms after EN), not at the few milliamps of the fold, so that a load that draws its full current at any VOUT still starts. The VIN current peaks at 105.9 mA (`start_short`, sign-off run, extracted core). No testbench models self-heating, so a thermal trip during such a start is not shown.
-- A short while running draws up to 1.55 A for the first few hundred nanoseconds (ff_cold, VIN 5.5 V), because VOUT's fall pulls the pass gate down through its C_gd before any loop can act. The current is above 150 mA for at most 0.55 us (`short_fast`, sign-off run, extracted core).
+- A short while running draws up to 1.55 A for the first few hundred nanoseconds (ff_cold, VIN 5.5 V), because VOUT's fall pulls the pass gate down through its C_gd before any loop can act. The current is above 150 mA for at most 0.55 us at the corner supply and at VIN 5.5 V (`short_fast`, sign-off run, extracted core). At ff with VIN 3.0 V, which `short_fast` does not run, it is above 150 mA for longer than 0.55 us.
 - VOUT under mismatch leaves little margin: mean less three sigma is 1.7533 V at tt against 1.746 V (sign-off run, extracted core). Thirty samples give a loose estimate of that figure, and the sign-off runs of earlier revisions, with other device counts and so other draws, gave 1.7497, 1.7562 and 1.7627 V.
 - The current-limit onset's mismatch sigma is 3.7% at tt, 3.2% at ss_hot and 4.0% at ff_cold (30 samples each, sign-off run, extracted core).
 - The OTA's DC gain at no load is below 60 dB at the fast corners (22 dB at ff_hot, 52 dB at ff_cold, from a block AC run outside CI, schematic), because its output sits near its lowest level there. VOUT still holds.
