@@ -142,7 +142,7 @@ While working on one testbench, run it at one corner with `signoff sim signoff/m
 
 - The feedback divider draws 33 uA and is the regulator's minimum load, so VOUT holds with no external load (1.8067 V after 30 ms at ff_hot, sign-off run, extracted core). It is counted in the quiescent current.
 - A start into a hard short is held at about 70 mA until the fold blanking ends (at most 3.3 ms after EN), not at the few milliamps of the fold, so that a load that draws its full current at any VOUT still starts. The VIN current peaks at 105.9 mA (`start_short`, sign-off run, extracted core). No testbench models self-heating, so a thermal trip during such a start is not shown.
-- A short while running draws up to 1.55 A for the first few hundred nanoseconds (ff_cold, VIN 5.5 V), because VOUT's fall pulls the pass gate down through its C_gd before any loop can act. The current is above 150 mA for at most 0.55 us at the corner supply and at VIN 5.5 V (`short_fast`, sign-off run, extracted core). At ff with VIN 3.0 V, which `short_fast` does not run, it is above 150 mA for longer than 0.55 us.
+- A short while running draws up to 1.55 A for the first few hundred nanoseconds (ff_cold, VIN 5.5 V), because VOUT's fall pulls the pass gate down through its C_gd before any loop can act. The current is above 150 mA for at most 0.55 us at the corner supply and at VIN 5.5 V (`short_fast`, sign-off run, extracted core). At ff with VIN 3.0 V, which `short_fast` does not run, it is above 150 mA for longer than 0.55 us (extracted core, a run outside CI).
 - VOUT under mismatch leaves little margin: mean less three sigma is 1.7533 V at tt against 1.746 V (sign-off run, extracted core). Thirty samples give a loose estimate of that figure, and the sign-off runs of earlier revisions, with other device counts and so other draws, gave 1.7497, 1.7562 and 1.7627 V.
 - The current-limit onset's mismatch sigma is 3.7% at tt, 3.2% at ss_hot and 4.0% at ff_cold (30 samples each, sign-off run, extracted core).
 - The OTA's DC gain at no load is below 60 dB at the fast corners (22 dB at ff_hot, 52 dB at ff_cold, from a block AC run outside CI, schematic), because its output sits near its lowest level there. VOUT still holds.

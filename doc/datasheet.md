@@ -90,7 +90,7 @@ VIN from 3.0 to 5.5 V, load 0.1 to 50 mA, -40 to 125 C, over the five corners tt
 | UVLO hysteresis | same | 221 | 231 | 239 | mV | schematic, `uvlo` |
 | Highest VOUT while VIN falls through the UVLO | 36 Ohm, 0.2 V/ms below 3.3 V | | 1.7990 | 1.7991 | V | extracted, `uvlo_fall` |
 
-Dropout is read on steps of VIN that are not yet settled near the 2% point, so longer steps and DC sweeps read up to about 25 mV more (ff_cold), and at ss_cold the UVLO asserts close to the 2% point (see `signoff/pending`). The thermal hysteresis at ff is below the 20 C of its stretch row, also open. At ff with VIN 3.0 V, a supply that `short_fast` does not run, the time above 150 mA after a short while running is longer than 0.55 us.
+Dropout is read on steps of VIN that are not yet settled near the 2% point, so longer steps and DC sweeps read up to about 25 mV more (ff_cold), and at ss_cold the UVLO asserts close to the 2% point (see `signoff/pending`). The thermal hysteresis at ff is below the 20 C of its stretch row, also open. At ff with VIN 3.0 V, a supply that `short_fast` does not run, the time above 150 mA after a short while running is longer than 0.55 us (extracted, a run outside CI).
 
 ## Typical curves
 
@@ -162,7 +162,7 @@ Two fast paths catch a short while running. The comparators integrate about 0.5 
 
 **Starting into a short.** A start into a hard short (10 mOhm on the pin before EN rises) is held at the lowered cap until the blanking ends, 2.2 to 3.3 ms after EN, and then folds back. The VIN current never exceeds 105.9 mA over the start, at the corner supply and at VIN 3.0 and 5.5 V, and never reaches 150 mA (extracted, `start_short`, worst at ff_hot). After the blanking the output carries 9.36 to 10.91 mA. No testbench models self-heating.
 
-**Short while running.** From 50 mA into 36 Ohm, a 10 mOhm short with a 100 ns edge drops VOUT within about 100 ns, and its fall pulls GATE down through the pass device's C_gd. At the corner supply and at VIN 5.5 V the VIN current peaks at 0.22 to 1.55 A and stays above 150 mA for at most 0.55 us (extracted, `short_fast`, ss_cold), then folds to about 10 mA. At ff with VIN 3.0 V, which `short_fast` does not run, it stays above 150 mA for longer than 0.55 us. The `short` bench, with 1 us edges, prints the same figures for its short before it checks the restart.
+**Short while running.** From 50 mA into 36 Ohm, a 10 mOhm short with a 100 ns edge drops VOUT within about 100 ns, and its fall pulls GATE down through the pass device's C_gd. At the corner supply and at VIN 5.5 V the VIN current peaks at 0.22 to 1.55 A and stays above 150 mA for at most 0.55 us (extracted, `short_fast`, ss_cold), then folds to about 10 mA. At ff with VIN 3.0 V, which `short_fast` does not run, it stays above 150 mA for longer than 0.55 us (extracted, a run outside CI). The `short` bench, with 1 us edges, prints the same figures for its short before it checks the restart.
 
 **Thermal shutdown.** A pnp_05v5 sensor trips the off signal between 152 and 160 C and releases 19.3 C lower at the least (extracted, `thermal`, ff), below the 20 C of the stretch row, which is an open item. The release lies above 125 C (132.7 C at the least), so a part that tripped restarts anywhere in the operating range. The restart from the tripped state at 125 C reaches 1.7989 V into 36 Ohm (extracted, `thermal`). The sensor's bias depends on EN alone, so a trip never removes the sensor's own current.
 
